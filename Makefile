@@ -1,0 +1,71 @@
+# ==============================================================================
+# Makefile            build, benches and sign-off of portside-pulse
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+CONFIG   := signoff/pulsegen.toml
+
+SCHEMATICS := $(wildcard cells/*.sch)
+CELL_NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all xschem
+
+all: xschem rtl
+
+include mk/rtl.mk
+
+# ------------------------------------------------------------------------------
+# Leaf cells
+# ------------------------------------------------------------------------------
+
+xschem: $(CELL_NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $<
+	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Trim search
+# ------------------------------------------------------------------------------
+
+.PHONY: vctrl
+vctrl: xschem
+	$(PYTHON) tools/vctrl_search.py
+
+# ------------------------------------------------------------------------------
+# Main job: the pulse at the typical corner
+# ------------------------------------------------------------------------------
+
+.PHONY: pulse
+pulse: all
+	signoff sim $(CONFIG) pulse --corner tt --samples 0 --out build/pulse
+	$(PYTHON) tools/plot_pulse.py build/pulse/spec/pulse/tt/pulse.dat doc/pulse_tt.png \
+	    "pulse bench, tt, schematic (make pulse)"
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit signoff
+test: unit rtl-smoke signoff
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Each configuration leaves its log in build/; only PASS or OPEN lets make go on.
+signoff: all
+	@mkdir -p build
+	@for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config"; \
+	    signoff run $$config > build/signoff-$$name.log 2>&1; \
+	    tail -n 40 build/signoff-$$name.log; \
+	    tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done

@@ -1,0 +1,57 @@
+* energy bench
+* ==============================================================================
+* energy.sp             energy per pulse at 10 Mpulse/s
+* ==============================================================================
+
+.include ../netlist/vcdl.spice
+.include ../netlist/core.spice
+.include ../netlist/pulsegen.spice
+.include vctrl.inc
+
+.param vdd=1.8 corner_code=0
+.param period=100n tedge=100p
+
+* supplies and bias
+vdd   vdd 0 {vdd}
+vbuf  vbuf 0 {vdd}
+vctl  vctrl_src 0 {vctrl}
+rctl  vctrl_src vctrl 1k
+iref  vdd iref 50u
+
+* clk, data 1 0 0 1 1 and test_en through the kit's buffer
+vclk  clk_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {period/2-tedge} {period})
+xbclk clk_src 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_4
+vdata data_src 0 pwl(0 {vdd} 51n {vdd} {51n+tedge} 0 251n 0 {251n+tedge} {vdd})
+xbdat data_src 0 0 vbuf vbuf data sky130_fd_sc_hd__buf_4
+vten  ten_src 0 0
+xbten ten_src 0 0 vbuf vbuf test_en sky130_fd_sc_hd__buf_4
+
+* generator and antenna load
+xdut vdd 0 clk data vctrl iref test_en outp outn ring_tap pulsegen
+rant outp outn 100
+cpadp outp 0 0.2p
+cpadn outn 0 0.2p
+cring ring_tap 0 5f
+
+* The input buffers are the bench's, so they get their own supply.
+.save i(vdd) v(vdd)
+.tran 1p 501n 0 50p
+
+.control
+set num_threads=1
+run
+let supply_power = -i(vdd)*v(vdd)
+meas tran supply_energy integ supply_power from=101n to=501n
+let pulse_energy = supply_energy/4*1e12
+echo "pulse_pj = $&pulse_energy"
+
+* idle current in both clk phases, iref included
+meas tran idle_high avg i(vdd) from=130n to=150n
+meas tran idle_low avg i(vdd) from=180n to=200n
+let idle_high_ua = -idle_high*1e6
+let idle_low_ua = -idle_low*1e6
+echo "idle_high_ua = $&idle_high_ua"
+echo "idle_low_ua = $&idle_low_ua"
+.endc
+
+.end

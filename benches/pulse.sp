@@ -1,0 +1,52 @@
+* pulse bench
+* ==============================================================================
+* pulse.sp              BPSK pulses 1, 0, 1, 0 into 100 ohm
+* ==============================================================================
+
+.include ../netlist/vcdl.spice
+.include ../netlist/core.spice
+.include ../netlist/pulsegen.spice
+.include vctrl.inc
+
+.param vdd=1.8 corner_code=0
+.param period=20n tedge=100p
+
+* supplies and bias
+vdd   vdd 0 {vdd}
+vctl  vctrl_src 0 {vctrl}
+rctl  vctrl_src vctrl 1k
+iref  vdd iref 50u
+
+* clk, data and test_en through the kit's buffer
+vclk  clk_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {period/2-tedge} {period})
+xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
+vdata data_src 0 pwl(0 {vdd} 11n {vdd} {11n+tedge} 0 31n 0 {31n+tedge} {vdd} 51n {vdd} {51n+tedge} 0)
+xbdat data_src 0 0 vdd vdd data sky130_fd_sc_hd__buf_4
+vten  ten_src 0 0
+xbten ten_src 0 0 vdd vdd test_en sky130_fd_sc_hd__buf_4
+
+* generator and antenna load
+xdut vdd 0 clk data vctrl iref test_en outp outn ring_tap pulsegen
+rant outp outn 100
+cpadp outp 0 0.2p
+cpadn outn 0 0.2p
+cring ring_tap 0 5f
+
+.save v(clk) v(outp) v(outn) v(xdut.xcore.xlobe2.tail)
+.tran 1p 81.5n 0 10p
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pulse.dat v(clk) v(outp) v(outn)
+meas tran vdrain_low_pos min v(outp) from=41n to=43n
+meas tran vdrain_low_neg min v(outn) from=61n to=63n
+echo "vdrain_min_pos = $&vdrain_low_pos"
+echo "vdrain_min_neg = $&vdrain_low_neg"
+meas tran vtail_low min v(xdut.xcore.xlobe2.tail) from=41n to=43n
+echo "vtail_min = $&vtail_low"
+.endc
+
+.end

@@ -1,0 +1,136 @@
+=============
+Design review
+=============
+
+The plan of the pulse generator was reviewed against the specification before
+any circuit was drawn. Each finding below names the failing case, its
+severity, the fix that the design takes and the test or run that covers it.
+Figures are from the sign-off run named in the last column, on the schematic.
+
+1. Findings on the plan
+=======================
+
+The table lists every finding in the order it was raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - An A·B̄ gate with a regular pass PMOS conducts only once its input
+       passes about 1.0 V at ss_cold, so lobes come out near 80 ps with
+       40 ps gaps.
+     - serious
+     - The pass device is a pfet_01v8_lvt with its well tied to its source,
+       fed from four-stage tap buffers.
+     - Combiner bench, rows pulse_width_0 to 5 and pulse_gap_0 to 4 at every
+       corner.
+   * - DR2
+     - An inverter fed from the Ā+B output, which rests at VDD - Vtn, draws
+       crowbar current and ends its pulse late.
+     - serious
+     - The Ā+B output drives only the gate of an NMOS matching load.
+     - Energy bench, rows idle_current and idle_current_low (clk high and
+       low) at every corner.
+   * - DR3
+     - A non-inverting stage loaded by four combiner inputs takes about
+       190 ps at ss_cold, so no vctrl gives 119 ps.
+     - serious
+     - Tap buffers leave the line with gate loads only. The stage uses lvt
+       NMOS devices and reaches 87 ps unstarved at ss_cold.
+     - Delay cell bench, row stage_unstarved at every corner, and the trim
+       search (make vctrl).
+   * - DR4
+     - Pass inputs load a tap on its rising edge only, so rise and fall of
+       the line differ by 6 % or more.
+     - serious
+     - Combiners hang on tap buffers. The internal node of each stage carries
+       the same load as its output.
+     - Delay cell bench, row stage_rise_fall at every corner.
+   * - DR5
+     - A last combiner on e6 and e0 sees e0 long before e6 rises, so p5
+       narrows toward 100 ps.
+     - moderate
+     - Comb6 takes t6 and t7 from a dummy seventh stage. t0 carries a B load
+       and t7 an A load.
+     - Combiner bench, rows pulse_width_0 to 5.
+   * - DR6
+     - With the switch under the mirror the current settles near 5 mA at
+       ss_cold.
+     - serious
+     - The reference leg replicates the lobe stack, with an always-on switch
+       under the diode device.
+     - Lobe cell bench, row lobe_current at every corner.
+   * - DR7
+     - R_D = 100 ohm gives 0.45 V, below the 0.5 V schematic target.
+     - moderate
+     - R_D = 150 ohm. Headroom is checked at ss_cold with the resistors high.
+     - Pulse bench prints vdrain_min_pos and vtail_min, row headroom_tail.
+   * - DR8
+     - +1 and -1 pulses with different history give a 9 to 15 % sum.
+     - serious
+     - The third and fourth pulses of 1, 0, 1, 0 are compared. Latency is
+       printed for both data values.
+     - Pulse bench, row bpsk_sum with 30 mismatch samples at each corner,
+       figures latency_pos_ps, latency_neg_ps and skew_ps.
+   * - DR9
+     - The first count after test_en rises spans pulse mode, and a stale tck
+       synchroniser makes the first window short.
+     - serious
+     - test_en clears the divider, synchronisers and counter. The first tck
+       edge only arms.
+     - Smoke bench of the logic (make rtl-smoke) and the ringtest bench,
+       which reads the first valid count. The self-checking logic bench is
+       not built yet.
+   * - DR10
+     - A count of 16 at 64 ring periods moves by one with tck phase, and a
+       slow tck saturates 16 bits silently.
+     - serious
+     - Single ring periods are counted from the divider's phase at both edges,
+       with a saturated flag.
+     - Smoke bench of the logic: windows of 64, 256 to 259 at four phases,
+       65535 and 65536 periods.
+   * - DR11
+     - Leaving test mode with an edge in the line or clk high launches lobes
+       that no clk edge asked for.
+     - moderate
+     - The select of stage 0 returns at a falling clk edge and dp and dn one
+       edge later.
+     - Not built yet. Listed in the pending list.
+   * - DR12
+     - Three or four ring windows with every combiner switching take 14 to
+       43 min a corner.
+     - moderate
+     - tck is shaped to close after 256 ring periods, and the transient ends
+       at valid.
+     - Ringtest bench, CPU time in its log at each corner.
+
+2. Findings of the second review
+================================
+
+A second reading of the plan raised the case below, which holds for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SR1
+     - A test started while tck is high takes the release of the cleared tck
+       synchroniser as a rising edge. With a 426 ns tck and test_en raised
+       100 ns after a rising edge, the count is about 192 instead of 256.
+     - serious
+     - While test_en is low the tck synchroniser and edge register are preset
+       to 1, so only a real low-to-high transition arms.
+     - Smoke bench of the logic, free-running tck with test_en raised while
+       tck is high and while it is low (count 256 in both). Without the
+       preset the first case counts 194 and the bench fails.
