@@ -69,3 +69,11 @@ signoff: all
 	    tail -n 40 build/signoff-$$name.log; \
 	    tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+
+.PHONY: curves
+curves: all
+	$(PYTHON) tools/tau_sweep.py doc/tau_vctrl.png doc/tau_vctrl.csv

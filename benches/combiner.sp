@@ -67,6 +67,14 @@ ct5 p5 0 160f
 .meas tran g4 trig v(p4) val='vdd/2' fall=1 targ v(p5) val='vdd/2' rise=1
 .meas tran gap4_ps param='g4*1e12'
 
+* pulse heights
+.meas tran p0_peak_v max v(p0) from=0.2n to=2n
+.meas tran p1_peak_v max v(p1) from=0.2n to=2n
+.meas tran p2_peak_v max v(p2) from=0.2n to=2n
+.meas tran p3_peak_v max v(p3) from=0.2n to=2n
+.meas tran p4_peak_v max v(p4) from=0.2n to=2n
+.meas tran p5_peak_v max v(p5) from=0.2n to=2n
+
 * mean stage delay
 .meas tran rise5 trig v(xline.e1) val='vdd/2' rise=1 targ v(xline.e6) val='vdd/2' rise=1
 .meas tran tau_ps param='rise5/5*1e12'

@@ -46,12 +46,16 @@ let pulse_energy = supply_energy/4*1e12
 echo "pulse_pj = $&pulse_energy"
 
 * idle current in both clk phases, iref included
+* An inverter hung on an A+B output would draw crowbar current only while clk
+* is high, so the difference between the phases is judged.
 meas tran idle_high avg i(vdd) from=130n to=150n
 meas tran idle_low avg i(vdd) from=180n to=200n
 let idle_high_ua = -idle_high*1e6
 let idle_low_ua = -idle_low*1e6
+let idle_phase_ua = abs(idle_high_ua - idle_low_ua)
 echo "idle_high_ua = $&idle_high_ua"
 echo "idle_low_ua = $&idle_low_ua"
+echo "idle_phase_ua = $&idle_phase_ua"
 .endc
 
 .end

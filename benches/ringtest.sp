@@ -11,10 +11,10 @@
 .param vdd=1.8 corner_code=0
 .param tedge=100p
 .param tau_nominal=119p
-.param tarm=40n
+.param tarm=25n
 .param twindow={256*14*tau_nominal}
 .param tclose={tarm+twindow}
-.param tshort=20n
+.param tshort=3n
 .csparam vdd={vdd}
 
 .include ringcount_cosim.inc
@@ -35,12 +35,18 @@ xbten ten_src 0 0 vdd vdd test_en sky130_fd_sc_hd__buf_4
 vrstn rstn_src 0 pwl(0 0 5n 0 {5n+tedge} {vdd})
 xbrst rstn_src 0 0 vdd vdd rstn_in sky130_fd_sc_hd__buf_4
 
-* tck arms, closes after 256 nominal ring periods, then clocks valid
+* tck arms, closes after 256 nominal ring periods, then clocks valid with
+* eight 6 ns periods, so the transient can stop soon after the window.
 vtck  tck_src 0 pwl(0 0 {tarm} 0 {tarm+tedge} {vdd} {tarm+100n} {vdd} {tarm+100n+tedge} 0
-+ {tclose} 0 {tclose+tedge} {vdd} {tclose+tshort} {vdd} {tclose+tshort+tedge} 0
++ {tclose} 0 {tclose+tedge} {vdd} {tclose+1*tshort} {vdd} {tclose+1*tshort+tedge} 0
 + {tclose+2*tshort} 0 {tclose+2*tshort+tedge} {vdd} {tclose+3*tshort} {vdd} {tclose+3*tshort+tedge} 0
 + {tclose+4*tshort} 0 {tclose+4*tshort+tedge} {vdd} {tclose+5*tshort} {vdd} {tclose+5*tshort+tedge} 0
-+ {tclose+6*tshort} 0 {tclose+6*tshort+tedge} {vdd})
++ {tclose+6*tshort} 0 {tclose+6*tshort+tedge} {vdd} {tclose+7*tshort} {vdd} {tclose+7*tshort+tedge} 0
++ {tclose+8*tshort} 0 {tclose+8*tshort+tedge} {vdd} {tclose+9*tshort} {vdd} {tclose+9*tshort+tedge} 0
++ {tclose+10*tshort} 0 {tclose+10*tshort+tedge} {vdd} {tclose+11*tshort} {vdd} {tclose+11*tshort+tedge} 0
++ {tclose+12*tshort} 0 {tclose+12*tshort+tedge} {vdd} {tclose+13*tshort} {vdd} {tclose+13*tshort+tedge} 0
++ {tclose+14*tshort} 0 {tclose+14*tshort+tedge} {vdd} {tclose+15*tshort} {vdd} {tclose+15*tshort+tedge} 0
++ {tclose+16*tshort} 0 {tclose+16*tshort+tedge} {vdd})
 xbtck tck_src 0 0 vdd vdd tck_in sky130_fd_sc_hd__buf_4
 vtenl test_en test_en_in 0
 
@@ -58,7 +64,7 @@ save v(xdut.xline.e1) v(xdut.xline.e6) v(tck_in) v(valid_out) v(saturated_out)
 + v(count_0) v(count_1) v(count_2) v(count_3) v(count_4) v(count_5) v(count_6) v(count_7)
 + v(count_8) v(count_9) v(count_10) v(count_11) v(count_12) v(count_13) v(count_14) v(count_15)
 stop when v(valid_out) gt $&settled
-tran 1p 700n 0 20p
+tran 1p 560n 0 20p
 
 * pulse-mode stage delay, mean rising delay from e1 to e6
 meas tran rise5 trig v(xdut.xline.e1) val=$&threshold rise=1 targ v(xdut.xline.e6) val=$&threshold rise=1

@@ -21,12 +21,12 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=b}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {3 um ends the pulse against the pass device} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPO W=4.0 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPO W=1.0 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=z}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=a}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {complement gate, same as the pass device} 860 40 0 0 0.2 0.2 {}
+T {complement pull-up, small to keep the tap load down} 860 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MNO W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=a}
@@ -44,14 +44,14 @@ C {lab_pin.sym} 420 270 0 1 {name=l21 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 380 240 0 0 {name=l22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 420 210 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 240 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {pulse buffer: NMOS strong for a fast leading edge} 460 280 0 0 0.2 0.2 {}
+T {pulse buffer, NMOS strong for a fast leading edge} 460 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=MN1 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 210 0 1 {name=l25 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 780 240 0 0 {name=l26 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 270 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 240 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {pulse buffer} 860 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=MP2 W=5.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=MP2 W=8.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l29 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1180 240 0 0 {name=l30 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1220 210 0 1 {name=l31 sig_type=std_logic lab=vdd}
@@ -68,20 +68,20 @@ C {lab_pin.sym} 420 510 0 1 {name=l37 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 380 480 0 0 {name=l38 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 420 450 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 480 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {mild skew, sized so p holds tau at ss_cold} 460 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=MN3 W=5.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {PMOS strong, so p swings fully at ss_cold under mismatch} 460 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=MN3 W=4.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 450 0 1 {name=l41 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 780 480 0 0 {name=l42 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 820 510 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 480 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {pulse buffer} 860 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=MP4 W=30.0 L=0.15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=MP4 W=50.0 L=0.15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 510 0 1 {name=l45 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1180 480 0 0 {name=l46 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 1220 450 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 480 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {drives the tail switch gate with 20 ps edges} 1260 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MN4 W=15.0 L=0.15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives the 160 fF tail switch gate, full swing at ss_cold} 1260 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MN4 W=18.0 L=0.15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l49 sig_type=std_logic lab=p}
 C {lab_pin.sym} -20 720 0 0 {name=l50 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 20 750 0 1 {name=l51 sig_type=std_logic lab=vss}
@@ -91,4 +91,4 @@ C {capa.sym} 400 720 0 0 {name=Cwp value=10f m=1}
 C {lab_pin.sym} 400 690 0 0 {name=l53 sig_type=std_logic lab=p}
 C {lab_pin.sym} 400 750 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {wire estimate to the tail switch, equal for every lobe} 460 760 0 0 0.2 0.2 {}
-T {Edge combiner: p = a and not b, one pulse of width tau on each rising clk edge.} -400 -80 0 0 0.4 0.4 {}
+T {Edge combiner: p = a and not b, one pulse on each rising clk edge. The pulse buffer favours the leading edge, because a balanced buffer loses the pulse at ss_cold.} -400 -80 0 0 0.4 0.4 {}

@@ -32,25 +32,25 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=m}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {half of PMOS for equal edges} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=MP3 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=MP3 W=8.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l17 sig_type=std_logic lab=m3}
 C {lab_pin.sym} -20 240 0 0 {name=l18 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 20 210 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 240 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {fanout 2} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=MN3 W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fanout 3} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=MN3 W=4.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 210 0 1 {name=l21 sig_type=std_logic lab=m3}
 C {lab_pin.sym} 380 240 0 0 {name=l22 sig_type=std_logic lab=m2}
 C {lab_pin.sym} 420 270 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 240 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {fanout 2} 460 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 240 0 0 {name=MP4 W=12 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fanout 3} 460 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 240 0 0 {name=MP4 W=16.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l25 sig_type=std_logic lab=y}
 C {lab_pin.sym} 780 240 0 0 {name=l26 sig_type=std_logic lab=m3}
 C {lab_pin.sym} 820 210 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 240 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {20 ps edge at ss_cold into one A and one B input} 860 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=MN4 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sharp edge into one A and one B input at ss_cold} 860 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=MN4 W=8.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 1 {name=l29 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1180 240 0 0 {name=l30 sig_type=std_logic lab=m3}
 C {lab_pin.sym} 1220 270 0 1 {name=l31 sig_type=std_logic lab=vss}

@@ -64,3 +64,46 @@ vctrl = 0.705 V, where no edge reached e6 and the bench gave no delay. The
 search now takes such a point as infinitely slow and moves up, and it uses
 regula falsi on the logarithm of the delay, which settles in six to nine
 simulations a corner.
+
+7. Pulse bench too slow with unit devices
+=========================================
+
+With every 50 uA mirror finger, pair unit and switch finger drawn as its own
+instance, the lobe cells held 1128 devices and one pulse bench run took five
+CPU minutes, so the 93 runs of the mismatch rows did not fit a CI run. Each
+role of a lobe cell is now one device with one finger per unit finger, which
+keeps the ratios between lobes. Binning in the kit uses the total width, so
+the mirror no longer sits in the bin of the single reference finger. MREF was
+trimmed from 1.43 um to 1.48 um, which gives 7.6 to 7.8 mA at weight 1 over
+the three corners, and a run now takes about 40 s at tt. A single 6400 um
+decoupling device has no model bin, so the decoupling is sixteen 400 um
+devices.
+
+8. Lobes lost under mismatch at ss_cold
+=======================================
+
+In the first mismatch run at ss_cold some samples lost lobes or the whole
+pulse (bpsk_sum 39.6 % on one sample). Probing a failing sample showed vbias
+at 0.74 V against 1.0 V nominal. The operating point had failed, because the
+output of an A·B̄ gate floats while both of its taps are low, and ngspice's
+transient fallback left the 96 pF vbias line, whose time constant is about
+0.3 us, far from its bias during the 80 ns transient. The benches now run
+with a 1 Tohm shunt on every node (rshunt), and the operating point converges
+by source stepping. Note that plain ngspice runs without the sign-off's
+compatibility settings draw different mismatch samples, so failing samples
+were reproduced with the sign-off's own initialisation file.
+
+9. Pulse buffer at ss_cold
+==========================
+
+At ss_cold the PMOS devices of the pulse buffer are slow enough that a
+balanced four-stage buffer loses a 119 ps pulse entirely. Mild skews toward
+the leading edge kept the pulse at nominal ss_cold (p reached 1.1 to 1.4 V)
+but were at a cliff, so mismatch in the small first stages lost single lobes
+in 5 of the first 15 samples and in 5 of the first 7 samples of two sizings.
+The buffer is now skewed strongly toward the leading edge (2/1.5, 8/2, 8/4
+and 50/18 um), and p swings fully at ss_cold. Every sample of the ss_cold
+mismatch run but one then gave six lobes. The cost is width: the pulses come
+out 165 to 190 ps wide against 119 ps within 8 %, adjacent tails overlap, and
+the spectral peak moves down to 3.76 to 3.85 GHz over the corners. The pulse
+width and gap rows stay open.
