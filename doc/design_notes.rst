@@ -107,3 +107,27 @@ mismatch run but one then gave six lobes. The cost is width: the pulses come
 out 165 to 190 ps wide against 119 ps within 8 %, adjacent tails overlap, and
 the spectral peak moves down to 3.76 to 3.85 GHz over the corners. The pulse
 width and gap rows stay open.
+
+10. Ring slower than the line
+=============================
+
+The first ring test at ss_cold counted 187 ring periods in a window of 256
+nominal ones, which reads 162.9 ps per stage against 119.2 ps in pulse mode
+(36.7 %). The loop therefore adds about 0.3 ns in each half period beyond
+seven stage delays. Stage 0 closes the loop through a minimum-size inverter
+(1/0.5 um, sized to load e6 like a tap input) that drives a pass gate and the
+12 um input of a starved inverter, a fanout near 12, so the feedback edge is
+slow at every corner. The fix is to buffer the feedback path inside stage 0,
+with a loop delay equal to a delay cell, while its input stays equal to the
+dummy load on the other edges. It is not made yet, and the ring_delay row is
+open.
+
+11. Ring test run time
+======================
+
+The first ring test with 1128 lobe devices did not finish in 20 minutes.
+With fingered lobe devices, a shorter arming delay and eight 6 ns tck periods
+after the window, it takes about 29 minutes of analysis a corner (1752 s at
+ss_cold), against the plan's 8 minutes. The ring test is listed first in the
+configuration, but the tool starts it after the pulse bench, so CI takes about
+an hour.

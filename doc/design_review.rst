@@ -108,7 +108,9 @@ The table lists every finding in the order it was raised.
      - moderate
      - tck is shaped to close after 256 ring periods, and the transient ends
        at valid.
-     - Ringtest bench, CPU time in its log at each corner.
+     - Ringtest bench, analysis time in its log at each corner: 2269 s at tt
+       and 1752 s at ss_cold in the run of .ci/run on commit 582d669, and
+       no result at ff_hot within 40 minutes. The row ring_delay is open.
 
 2. Findings of the second review
 ================================

@@ -2,34 +2,26 @@
 # ==============================================================================
 # tau_sweep.py          stage delay against vctrl, trim range plot
 # ==============================================================================
-import os
-import re
-import subprocess
+import math
 import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-CONFIG = "signoff/pulsegen.toml"
+from vctrl_search import stage_delay_ps
+
 TARGET_PS = 119.0
 # corner, extra conditions, label, vctrl points
 CASES = [
-    ("ss_cold", "", "ss, 1.62 V, -40 C", [0.86, 0.88, 0.90, 0.95, 1.00, 1.10, 1.30, 1.62]),
-    ("ff_hot", "temp=-40,", "ff, 1.98 V, -40 C", [0.62, 0.64, 0.66, 0.68, 0.70, 0.75, 0.85, 1.00, 1.98]),
+    ("ss_cold", [], "ss, 1.62 V, -40 C", [0.86, 0.88, 0.90, 0.95, 1.00, 1.10, 1.30, 1.62]),
+    ("ff_hot", ["temp=-40"], "ff, 1.98 V, -40 C", [0.62, 0.64, 0.66, 0.68, 0.70, 0.75, 0.85, 1.00, 1.98]),
 ]
 
 
 def run(corner, extra, vctrl):
-    command = ["signoff", "sim", CONFIG, "delay_cell", "--out", "build/tau_sweep",
-               "--corner", corner, "--samples", "0", "--at", "%svctrl=%.3f" % (extra, vctrl)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    match = re.search(r"\btau_rise_ps=([-+0-9.eE]+)", result.stdout)
-    if match is None and "found nothing" in result.stdout:
-        return None
-    if match is None or "ngspice:" in result.stdout:
-        sys.exit("tau_sweep: no delay at %s %s vctrl %.3f\n%s" % (corner, extra, vctrl, result.stdout))
-    return float(match.group(1))
+    tau = stage_delay_ps(corner, vctrl, extra, out="build/tau_sweep")
+    return None if math.isinf(tau) else tau
 
 
 def main(image_path, table_path):
@@ -38,7 +30,7 @@ def main(image_path, table_path):
     for corner, extra, label, points in CASES:
         measured = [(vctrl, run(corner, extra, vctrl)) for vctrl in points]
         measured = [(vctrl, tau) for vctrl, tau in measured if tau is not None]
-        lines += ["%s,%s,%.3f,%.2f\n" % (corner, extra.rstrip(","), vctrl, tau) for vctrl, tau in measured]
+        lines += ["%s,%s,%.3f,%.2f\n" % (corner, " ".join(extra), vctrl, tau) for vctrl, tau in measured]
         axis.plot([m[0] for m in measured], [m[1] for m in measured], "o-", label=label)
     axis.axhline(TARGET_PS, color="gray", linestyle="--", linewidth=1)
     axis.set_ylim(0, 400)

@@ -15,9 +15,11 @@ CONFIG = "signoff/pulsegen.toml"
 OUTPUT = "benches/vctrl.inc"
 
 
-def stage_delay_ps(corner, vctrl):
-    command = ["signoff", "sim", CONFIG, "delay_cell", "--out", "build/vctrl", "--corner", corner,
-               "--samples", "0", "--at", "vctrl=%.5f" % vctrl]
+def stage_delay_ps(corner, vctrl, conditions=(), out="build/vctrl"):
+    # One --at for each condition: a negative value inside a comma list is refused.
+    command = ["signoff", "sim", CONFIG, "delay_cell", "--out", out, "--corner", corner, "--samples", "0"]
+    for condition in list(conditions) + ["vctrl=%.5f" % vctrl]:
+        command += ["--at", condition]
     result = subprocess.run(command, capture_output=True, text=True)
     # A missed block row also exits 1, so only a missing figure or an
     # ngspice error stops the search.

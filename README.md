@@ -33,12 +33,26 @@ logic counts against a tester clock.
 ## 2. Results
 
 The table gives the figures of the pulse generator at the typical corner
-(tt, 1.80 V, 27 °C) from the schematic, with estimated wire loads, as printed
-by the sign-off run `signoff run signoff/pulsegen.toml` named in the last
-column. Figures at the other corners and the open rows are in
-signoff/pending and in the run's spec/table.md.
+(tt, 1.80 V, 27 °C). Every figure is from the schematic with estimated wire
+loads, none from a drawn layout, and was printed by the sign-off run
+`signoff run signoff/pulsegen.toml` of .ci/run on commit 582d669,
+2026-12-21. Later commits up to this table changed no circuit, bench or
+limit. The pulse at tt is plotted in doc/pulse_tt.png (make pulse), and the
+stage delay against vctrl at ss_cold and at ff, 1.98 V, -40 °C in
+doc/tau_vctrl.png (make curves). Open rows and their reasons are in
+signoff/pending.
 
-RESULTS_TABLE
+| Figure | tt | Limit | Row |
+|---|---|---|---|
+| Lobes, alternating and inverting with data | 6 | exactly 6 | function_tt, met |
+| Differential output vpp_diff | 0.525 V | at least 0.4 V | vpp, met (0.499 V worst, ff_hot) |
+| Spectral peak fpeak_ghz | 3.845 GHz | 3.7 to 4.3 GHz | fpeak, met (3.761 GHz worst, ss_cold) |
+| Bandwidth at -10 dB bw10_mhz | 2261 MHz | at least 500 MHz | bw10, met |
+| Energy within 3.1 to 4.9 GHz inband_pct | 86.3 % | at least 70 % | inband, met |
+| Sum of +1 and -1 pulses sum_pct, nominal | 0.08 % | at most 10 % | bpsk_sum, open |
+| Sum of +1 and -1 pulses sum_pct, worst of 30 mismatch samples | 12.4 % | at most 10 % | bpsk_sum, open |
+| Energy per pulse at 10 Mpulse/s pulse_pj | 32.9 pJ | at most 40 pJ | energy, met |
+| Ring count against pulse-mode delay delay_error_pct | 23.2 % | at most 5 % | ring_delay, open (36.7 % at ss_cold, ff_hot did not finish in 40 minutes) |
 
 ## 3. Commands
 
