@@ -127,8 +127,8 @@ open.
 
 The first ring test with 1128 lobe devices did not finish in 20 minutes.
 With fingered lobe devices, a shorter arming delay and eight 6 ns tck periods
-after the window, it takes about 29 minutes of analysis a corner (1752 s at
-ss_cold), against the plan's 8 minutes. At ff_hot it did not finish within
+after the window, it takes 29 to 38 minutes of analysis a corner (1752 s at
+ss_cold, 2269 s at tt), against the plan's 8 minutes. At ff_hot it did not finish within
 the 40-minute time-out, which is now 60 minutes. The ring test is listed first
 in the configuration, but the tool starts it after the pulse bench, so CI
 takes more than an hour.
