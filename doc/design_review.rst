@@ -35,8 +35,8 @@ The table lists every finding in the order it was raised.
        crowbar current and ends its pulse late.
      - serious
      - The Ā+B output drives only the gate of an NMOS matching load.
-     - Energy bench, rows idle_current and idle_current_low (clk high and
-       low) at every corner.
+     - Energy bench, row idle_crowbar (idle current with clk high against
+       clk low) at every corner.
    * - DR3
      - A non-inverting stage loaded by four combiner inputs takes about
        190 ps at ss_cold, so no vctrl gives 119 ps.

@@ -19,17 +19,13 @@ CASES = [
 ]
 
 
-def run(corner, extra, vctrl):
-    tau = stage_delay_ps(corner, vctrl, extra, out="build/tau_sweep")
-    return None if math.isinf(tau) else tau
-
-
 def main(image_path, table_path):
     figure, axis = plt.subplots(figsize=(5.5, 3.5), dpi=90)
     lines = ["corner,conditions,vctrl_v,tau_ps\n"]
     for corner, extra, label, points in CASES:
-        measured = [(vctrl, run(corner, extra, vctrl)) for vctrl in points]
-        measured = [(vctrl, tau) for vctrl, tau in measured if tau is not None]
+        # A point where no edge reaches e6 is left out of the curve.
+        measured = [(vctrl, stage_delay_ps(corner, vctrl, extra, out="build/tau_sweep")) for vctrl in points]
+        measured = [(vctrl, tau) for vctrl, tau in measured if not math.isinf(tau)]
         lines += ["%s,%s,%.3f,%.2f\n" % (corner, " ".join(extra), vctrl, tau) for vctrl, tau in measured]
         axis.plot([m[0] for m in measured], [m[1] for m in measured], "o-", label=label)
     axis.axhline(TARGET_PS, color="gray", linestyle="--", linewidth=1)
