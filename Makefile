@@ -15,6 +15,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 all: xschem rtl
 
 include mk/rtl.mk
+-include mk/layout.mk
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -33,9 +34,14 @@ build/xschem/%.spice: cells/%.sch
 # Trim search
 # ------------------------------------------------------------------------------
 
-.PHONY: vctrl
-vctrl: xschem
+.PHONY: vctrl crossings
+vctrl: all
 	$(PYTHON) tools/vctrl_search.py
+
+# Outside CI: trim and block benches at the crossing corners
+crossings: all
+	@mkdir -p build/crossings
+	$(PYTHON) tools/crossings.py
 
 # ------------------------------------------------------------------------------
 # Main job: the pulse at the typical corner

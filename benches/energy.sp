@@ -18,28 +18,39 @@ vctl  vctrl_src 0 {vctrl}
 rctl  vctrl_src vctrl 1k
 iref  vdd iref 50u
 
-* clk, data 1 0 0 1 1 and test_en through the kit's buffer
+* clk, data 1 0 0 1 1, sel and hold through the kit's buffer
 vclk  clk_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {period/2-tedge} {period})
 xbclk clk_src 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_4
 vdata data_src 0 pwl(0 {vdd} 51n {vdd} {51n+tedge} 0 251n 0 {251n+tedge} {vdd})
 xbdat data_src 0 0 vbuf vbuf data sky130_fd_sc_hd__buf_4
-vten  ten_src 0 0
-xbten ten_src 0 0 vbuf vbuf test_en sky130_fd_sc_hd__buf_4
+vsel  sel_src 0 0
+xbsel sel_src 0 0 vbuf vbuf sel sky130_fd_sc_hd__buf_4
+vhold hold_src 0 0
+xbhld hold_src 0 0 vbuf vbuf hold sky130_fd_sc_hd__buf_4
 
 * generator and antenna load
-xdut vdd 0 clk data vctrl iref test_en outp outn ring_tap pulsegen
+xdut vdd 0 clk data vctrl iref sel hold outp outn ring_tap pulsegen
 rant outp outn 100
 cpadp outp 0 0.2p
 cpadn outn 0 0.2p
 cring ring_tap 0 5f
 
 * The input buffers are the bench's, so they get their own supply.
-.save i(vdd) v(vdd)
+.save i(vdd) v(vdd) v(clk) v(outp) v(outn)
+* Against a 5 ps run at tt the 50 ps ceiling moved pulse_pj by 0.2 %, the
+* last pulse's vpp_diff by 0.04 % and its fpeak by 4 MHz, at a sixth of the time.
 .tran 1p 501n 0 50p
 
 .control
 set num_threads=1
 run
+
+* last pulse, measured by energy_post.py
+set wr_singlescale
+set wr_vecnames
+wrdata energy.dat v(clk) v(outp) v(outn)
+
+* energy over the last four periods
 let supply_power = -i(vdd)*v(vdd)
 meas tran supply_energy integ supply_power from=101n to=501n
 let pulse_energy = supply_energy/4*1e12
@@ -56,6 +67,7 @@ let idle_phase_ua = abs(idle_high_ua - idle_low_ua)
 echo "idle_high_ua = $&idle_high_ua"
 echo "idle_low_ua = $&idle_low_ua"
 echo "idle_phase_ua = $&idle_phase_ua"
+rusage time
 .endc
 
 .end

@@ -3,6 +3,11 @@
 * lobe_cell.sp        output stage block bench
 * ==============================================================================
 
+.include ../build/xschem/lobe_w50.spice
+.include ../build/xschem/lobe_w85.spice
+.include ../build/xschem/lobe_w100.spice
+.include ../build/xschem/out_load.spice
+
 .param vdd=1.8
 
 * ------------------------------------------------------------------------------
@@ -26,10 +31,10 @@ XBIAS iref vbias vdd 0 weight_bias
 * Data path
 * ------------------------------------------------------------------------------
 VDATA  data_in 0 pwl(0 0 {tdrise-25p} 0 {tdrise+25p} {vdd} {tdfall-25p} {vdd} {tdfall+25p} 0)
-VTEST  test_in 0 0
+VHOLD  hold_in 0 0
 XBUFD  data_in 0 0 vdd vdd data    sky130_fd_sc_hd__buf_4
-XBUFT  test_in 0 0 vdd vdd test_en sky130_fd_sc_hd__buf_4
-XDRV   data test_en dp dn vdd 0 data_driver
+XBUFH  hold_in 0 0 vdd vdd hold    sky130_fd_sc_hd__buf_4
+XDRV   data hold dp dn vdd 0 data_driver
 
 * ------------------------------------------------------------------------------
 * Lobe pulses
@@ -160,6 +165,7 @@ echo "kick_up_mv = $&kick_up_mv"
 echo "kick_down_mv = $&kick_down_mv"
 echo "skew_rise_ps = $&skew_rise_ps"
 echo "skew_fall_ps = $&skew_fall_ps"
+rusage time
 .endc
 
 .end

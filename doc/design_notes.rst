@@ -132,3 +132,148 @@ ss_cold, 2269 s at tt), against the plan's 8 minutes. At ff_hot it did not finis
 the 40-minute time-out, which is now 60 minutes. The ring test is listed first
 in the configuration, but the tool starts it after the pulse bench, so CI
 takes more than an hour.
+
+12. Matched stage 0 too slow
+============================
+
+The first inverting stage 0 stacked three NMOS devices (enable, input and
+starve) and every half-stage carried a full copy of the feedback input, so the
+unstarved stage took 380 ps at ss_cold. Each half-stage now has a PMOS header,
+the input pair and an lvt starve device at the rails, with the starve gate
+switched. The disabled clk branch, copied on every half-stage output, has a
+pull-up of a fifth of full size and a full-size pull-down. dc7 takes e6 through
+a tap buffer, so stage 0's feedback branch is the only other half-stage on e6
+and no feedback copies are needed. The unstarved stage is now 112.6 ps at
+ss_cold, against 95 ps in the stage_unstarved row, and τ = 119 ps is still
+reached there. Seven sizings are recorded below with the row.
+
+13. Starve gate kicked by its own switch
+========================================
+
+With the enable and starve devices on the output side, the starve gate was
+kicked from 0.9 V to 0.73 V through the weak gate switch on every edge, and
+the stage took 189 ps. Both devices were moved to the rails.
+
+14. Pulses lost in the new combiner at ss_cold
+==============================================
+
+The first Ā+B combiner drove the tail switch through three inverters at a
+fanout near 4. At ss_cold those inverters were slower than the 119 ps pulse,
+which peaked at 0.03 to 0.09 V. The chain was changed to five inverters at a
+fanout near 2 with lvt NMOS devices.
+
+15. Combiner width set by a ratioed trailing edge
+=================================================
+
+On falling taps the trailing edge of the Ā+B output is a fight between the
+pull-up and the still-conducting pass device, so the width moved by about
+13 ps for each micron of pull-up and came out 148 ps at tt. The pull-up was
+sized to centre the width over the three corners.
+
+16. Short last pulse and stage-0 Miller charge
+==============================================
+
+p5 came out 9 to 10 ps short. In pulse mode the disabled feedback branch of
+stage 0 loads e6 without the Miller charge of an active next stage, so e6 fell
+early. A small kit MIM capacitor is switched onto e6 in pulse mode only.
+
+17. Ring error from the delay control
+=====================================
+
+At ff_hot the ring error was 1.1 %, because the pulse-mode edges kicked vctrl
+through the bench's 1 kohm and made τ fast. A 2 pF kit MIM capacitor now
+decouples vctrl inside stage 0, and the ring bench skips the first seven
+periods while it settles.
+
+18. Pulse width mismatch
+========================
+
+The first 30-sample run of the combiner bench at ss_cold gave widths from 37
+to 145 ps (σ about 15 ps). The tap buffer had a minimum first stage with
+330 ps of latency, whose mismatch moved each tap, and the combiner's front was
+small. The tap buffer's first stage is now 2/1 um and the combiner's front was
+doubled, which brought σ to 4.5 to 6.6 ps.
+
+19. Weight mirror reference
+===========================
+
+With the lobe mirrors re-fingered to 12/0.25 um for a small extracted netlist,
+the single 1.5 um reference finger sat in another model bin and its mismatch
+gave σ = 3.6 % of the lobe current (9.10 mA on one sample at ss_cold). One
+12 um finger in series eight times moved by ±10 % over the corners. The
+reference is now four 1.78/0.25 um fingers, two parallel pairs in series,
+which tracks the mirror within ±0.5 % over the corners and gives σ = 1.5 to
+1.7 % with mismatch.
+
+20. Kick on vbias
+=================
+
+vbias_kick_down was 5.3 mV at tt and 5.7 mV at ff_hot with 96 pF of
+decoupling. It is charge sharing, since a longer decoupling device of the same
+area gave 5.6 mV. The decoupling is now 24 devices of 400/2 um (about
+144 pF), and the kick is 2.8 to 3.8 mV.
+
+21. Data driver edges
+=====================
+
+The first data driver's NOR outputs rose through two series 32 um PMOS devices
+into about 0.8 pF, which gave 300 ps edges at ss_cold and 13 to 53 ps between
+dp and dn. Hold now enters in a NAND stage, followed by an inverter of
+104/26 um, and the two stages have equal delay, so each path holds one rising
+and one falling edge. The skew is 1.0 to 3.2 ps over the corners. Under
+mismatch at ss_cold it reaches 9.2 ps on 6 of 30 samples, which no row judges
+yet.
+
+22. Drawn core
+==============
+
+Integer division in the drawing script turned W = 100 um at nf = 8 into 12 um
+fingers, and LVS reported the size. Stale generated cells left in the build
+folder were reused under the same names and shorted every net. Rows of stubs
+collided on metal3, short fingers had no room for two metal2 straps, half-grid
+via centres gave 0.275 um cuts, and body ties lacked metal1 over their
+contacts. Each was fixed in the script, which now deletes its generated cells
+before a build and snaps wire and via centres to the grid.
+
+23. Energy of the rebuilt front end
+===================================
+
+The first falling-tap combiner drove the tail switch through five inverters at
+a fanout near 2 (up to 96/38 um), and the tap buffers ended in 80/64 um, so
+the energy bench gave 51.1 pJ a pulse at tt against the 40 pJ limit. The
+combiner is now the Ā+B gate at 8/4.8 um with three inverters (8/4, 20/10 and
+48/26 um), and the tap buffer ends in 28/16.8 um. The energy fell to 35.8 pJ
+at tt with the widths still within their window. A first inverter at a
+fanout of 3.5 lost the pulse at ss_cold (zb peaked at 1.23 V), and a heavier
+second stage made the lvt pull-downs shift the width by 20 to 35 ps a stage at
+ss_cold, so the first two stages stay near a fanout of 2 with N at half of P.
+
+24. Idle current that depends on the clk phase
+==============================================
+
+At ff_hot, 85 °C, PMOS leakage is about 43 nA/um against about 1 nA/um for
+the NMOS devices, and the tap buffers leak through different PMOS devices with
+the taps high and low. One sizing gave 10.2 uA between the phases, against
+the 10 uA of the idle_crowbar row. The third PMOS of the tap buffer was raised
+to 18 um, which gives 8.0 uA.
+
+25. Combiner lost in its drawn wiring
+=====================================
+
+The first drawing of the combiner gave its inner nets one track across the
+cell, 10 to 28 fF each, while the schematic estimated 1 fF on z. On the
+extracted core z then fell only to 0.30 V and the pulse died in the chain, so
+vpp_core read about 1e-7 V at tt. The combiner is now drawn stage by stage in
+signal order with short straps, which halved the wiring (z 8.1 fF, zb 8.6 fF,
+pb 13.1 fF, p 20 to 22 fF), and the schematic carries estimates near those
+figures. Most of what remains is inside the PDK's generated transistors.
+
+26. Core bench drivers at ss_cold
+=================================
+
+With the core's taps driven by the PDK's buffer alone, vpp_core was 5e-8 V at
+ss_cold on the extracted core while the whole circuit gave full pulses. Each
+falling tap takes the charge of z through the pass device, and the buffer then
+needed about 150 ps to pull the tap down. The core bench now drives each tap
+through the line's own tap buffer, as the product does, and gives 0.52 V at
+ss_cold.

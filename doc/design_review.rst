@@ -136,3 +136,125 @@ A second reading of the plan raised the case below, which holds for the plan.
      - Smoke bench of the logic, free-running tck with test_en raised while
        tck is high and while it is low (count 256 in both). Without the
        preset the first case counts 194 and the bench fails.
+
+3. Findings on the first cut
+============================
+
+The first cut was read as a design review, with the waveforms and logs of one
+whole sign-off run and one mismatch sample run again. Each finding below has a
+measured failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR13
+     - Pulses formed by A·B̄ alone on rising taps come out 165 to 190 ps wide
+       and neighbours overlap by 45 to 70 ps, because the buffer is skewed
+       toward the leading edge to survive ss_cold.
+     - serious
+     - Pulses are formed on falling taps by the Ā+B gate with a keeper, and
+       the pulse buffer is balanced.
+     - Combiner bench with the real tail switches, rows pulse_width_0 to 5
+       and pulse_gap_0 to 4 at every corner, and the same rows with 30
+       mismatch samples at ss_cold.
+   * - DR14
+     - Stage 0 closes the loop through a minimum inverter and a pass gate,
+       so the ring count reads 23 to 37 % above the pulse-mode delay.
+     - serious
+     - The loop holds 13 matched half-stages and no other gate.
+     - Ring bench, row ring_period (period against 13·τ) at every corner,
+       and row ring_delay.
+   * - DR15
+     - Trimmed for τ = 119 ps, the spectral peak sits at 3.76 GHz at
+       ss_cold.
+     - serious
+     - make vctrl trims for a peak at 3993.6 MHz through the sign-off's own
+       simulation, on the extracted core.
+     - Row fpeak at every corner on the extracted core.
+   * - DR16
+     - One CI run takes about 70 minutes on 8 cores.
+     - serious
+     - CPU budget per bench, a 96-period ring window, and the pulse bench's
+       step settings chosen by a convergence run.
+     - CPU time printed by every bench, the table in the design notes and
+       the time that .ci/run prints.
+   * - DR17
+     - Mismatch sample 26 sums to 12.4 % because its two load resistors are
+       8.3 % apart.
+     - serious
+     - Each R_D is four parallel 3.5 by 42.9 um segments (601 um²), so the
+       two loads differ by 0.69 % at one σ. The segments are interdigitated
+       with dummies in the drawn core.
+     - Row bpsk_sum with 30 samples at every corner.
+   * - DR18
+     - The combiner bench loads each pulse with an ideal 160 fF.
+     - moderate
+     - The combiner bench drives the real lobe cells.
+     - Combiner bench.
+   * - DR19
+     - The pulse bench runs at 50 Mpulse/s while the product runs at 10.
+     - moderate
+     - The energy bench also measures its last pulse.
+     - Energy bench figures vpp_diff and fpeak_ghz beside the pulse bench's,
+       in the design notes.
+   * - DR25
+     - A larger step ceiling moves the latency by 15 ps and the sum by
+       2.8 % on the nominal circuit.
+     - moderate
+     - Step settings chosen against a reference run with a tight step.
+     - Convergence run of the pulse bench at tt, in the design notes.
+
+4. Findings on the revised plan
+===============================
+
+The revised plan was read again against the first cut's measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR20
+     - On rising taps neither gate has a strong trailing edge, so the end of
+       the pulse moves by 20 to 30 ps between ss_cold and ff_hot.
+     - serious
+     - Pulses form on falling taps (Ā+B with A = tn+1 and B = tn, and a
+       keeper).
+     - Combiner bench at every corner and the crossings, with the mismatch
+       rows.
+   * - DR21
+     - An odd loop makes stage 0 inverting, so rising-tap combiners would
+       fire at the falling clk edge.
+     - serious
+     - Taps fall on the rising clk edge and the combiners use falling taps.
+       τ is measured on the falling edge of e1 to e6.
+     - Pulse bench rows function_tt and function. The ringtest bench
+       measures τ on the pulse-forming edge.
+   * - DR22
+     - The CPU budget did not close with 93 pulse runs and three ring runs.
+     - serious
+     - Ceilings set from one extracted pulse run and one ring run measured
+       with eight runs at once.
+     - CPU table in the design notes and the time of .ci/run.
+   * - DR23
+     - Half the line's rise and fall asymmetry enters the ring error.
+     - moderate
+     - Row stage_rise_fall tightened to 1 %.
+     - Delay cell bench, row stage_rise_fall at every corner.
+   * - DR24
+     - Leaving test mode in order needs state clocked by clk.
+     - moderate
+     - A sequencer in the test logic, clocked by the falling clk edge,
+       drives sel and hold. Until it exists the benches drive sel and hold
+       through the PDK's buffer in its order.
+     - Not built yet. Listed in the pending list with the logic bench.

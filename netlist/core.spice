@@ -15,8 +15,9 @@ xcomb5 t5 t6 p5 vdd vss combiner
 xcomb6 t6 t7 p6 vdd vss combiner
 
 * end loads
-* t0 drives no B input and t7 no A input. A combiner with its A tied low
-* loads t0 as a B input does, and one with B tied high loads t7 as an A input.
+* t0 drives no b input and t7 no a input. Each end load ties its other input
+* to the level that a real combiner's other input has when the tap falls: a
+* is already low when b falls, and b is still high when a falls.
 xloadb vss t0 pdb vdd vss combiner
 xloada t7 vdd pda vdd vss combiner
 

@@ -1,74 +1,167 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# vctrl_search.py       trim search of vctrl for tau = 119 ps
+# vctrl_search.py       trim of vctrl for the spectral peak
 # ==============================================================================
+
+import argparse
 import math
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-TARGET_PS = 119.0
-TOLERANCE_PS = 0.2
-STEPS = 14
-CORNERS = {"tt": 1.80, "ss_cold": 1.62, "ff_hot": 1.98}
+TARGET_MHZ = 3993.6
+TOLERANCE_MHZ = 4.0
+STEPS = 10
+BRACKET_STEPS = 12
+STRIDE_V = 0.04
+LOCKED = ["tt", "ss_cold", "ff_hot"]
 CONFIG = "signoff/pulsegen.toml"
 OUTPUT = "benches/vctrl.inc"
 
 
-def stage_delay_ps(corner, vctrl, conditions=(), out="build/vctrl"):
-    # One --at for each condition: a negative value inside a comma list is refused.
-    command = ["signoff", "sim", CONFIG, "delay_cell", "--out", out, "--corner", corner, "--samples", "0"]
-    for condition in list(conditions) + ["vctrl=%.5f" % vctrl]:
-        command += ["--at", condition]
+class SearchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# One pulse run
+# ------------------------------------------------------------------------------
+
+def peak_mhz(config, corner, vctrl, out):
+    command = ["signoff", "sim", config, "pulse", "--corner", corner, "--samples", "0",
+               "--out", out, "--at", "vctrl=%.5f" % vctrl]
     result = subprocess.run(command, capture_output=True, text=True)
-    # A missed block row also exits 1, so only a missing figure or an
-    # ngspice error stops the search.
-    # A line starved so far that no edge reaches e6 counts as infinitely slow.
-    match = re.search(r"\btau_rise_ps=([-+0-9.eE]+)", result.stdout)
-    if match is None and "found nothing" in result.stdout:
-        return math.inf
-    if match is None or "ngspice:" in result.stdout:
-        sys.exit("vctrl_search: no tau_rise_ps at %s, vctrl %.4f V:\n%s%s"
-                 % (corner, vctrl, result.stdout, result.stderr))
-    return float(match.group(1))
+
+    # A missed row also exits 1, so only a missing figure stops the search.
+    # A line starved so far that no pulse forms reads as no peak at all.
+    match = re.search(r"\bfpeak_ghz=([-+0-9.eE]+)", result.stdout)
+    if match is None:
+        if re.search(r"\blobes=0\b", result.stdout):
+            return 0.0
+        raise SearchError("no fpeak_ghz at %s, vctrl %.4f V:\n%s%s"
+                          % (corner, vctrl, result.stdout[-2000:], result.stderr[-2000:]))
+    return 1000.0 * float(match.group(1))
 
 
-def trim(corner, vdd):
-    # Regula falsi on log(tau), falling back to bisection while the slow end
-    # of the bracket has no finite delay. Delay falls as vctrl rises.
-    low, high = 0.40, vdd
-    error_low, error_high = math.inf, math.log(stage_delay_ps(corner, high) / TARGET_PS)
-    if error_high > 0:
-        sys.exit("vctrl_search: %s is slower than %.0f ps unstarved" % (corner, TARGET_PS))
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def trim(config, corner, start, out, log, highest):
+    # The peak rises with vctrl. Step out from the start until the target is
+    # bracketed, then regula falsi (Illinois) on log(fpeak / target). vctrl
+    # never goes above the supply; a corner whose peak stays low there is
+    # reported at the supply.
+    def error(vctrl):
+        mhz = peak_mhz(config, corner, vctrl, out)
+        log("%-22s vctrl %.5f V  fpeak %7.1f MHz" % (corner, vctrl, mhz))
+        return (mhz, -math.inf if mhz <= 0 else math.log(mhz / TARGET_MHZ))
+
+    mhz, first = error(start)
+    if abs(mhz - TARGET_MHZ) < TOLERANCE_MHZ:
+        return start, mhz
+    direction = 1.0 if first < 0 else -1.0
+    near, near_error = start, first
+    far = far_error = None
+    for _ in range(BRACKET_STEPS):
+        probe = min(near + direction * STRIDE_V, highest)
+        if probe == near:
+            return near, mhz
+        mhz, probe_error = error(probe)
+        if abs(mhz - TARGET_MHZ) < TOLERANCE_MHZ:
+            return probe, mhz
+        if (probe_error > 0) != (near_error > 0):
+            far, far_error = probe, probe_error
+            break
+        near, near_error = probe, probe_error
+    if far is None:
+        raise SearchError("%s: no bracket within %d steps of %.3f V" % (corner, BRACKET_STEPS, start))
+
+    low, error_low = (near, near_error) if near_error < 0 else (far, far_error)
+    high, error_high = (far, far_error) if near_error < 0 else (near, near_error)
+    side = 0
     for _ in range(STEPS):
         if math.isinf(error_low):
             middle = 0.5 * (low + high)
         else:
             middle = high - error_high * (high - low) / (error_high - error_low)
-        tau = stage_delay_ps(corner, middle)
-        print("%-8s vctrl %.5f V  tau %.2f ps" % (corner, middle, tau), flush=True)
-        if abs(tau - TARGET_PS) < TOLERANCE_PS:
-            return middle
-        error = math.log(tau / TARGET_PS)
-        if error > 0:
-            low, error_low = middle, error
-            error_high *= 0.5 if not math.isinf(error) else 1.0
+        mhz, middle_error = error(middle)
+        if abs(mhz - TARGET_MHZ) < TOLERANCE_MHZ:
+            return middle, mhz
+        if middle_error < 0:
+            low, error_low = middle, middle_error
+            if side == -1 and not math.isinf(error_high):
+                error_high *= 0.5
+            side = -1
         else:
-            high, error_high = middle, error
-            error_low *= 0.5 if not math.isinf(error_low) else 1.0
-    sys.exit("vctrl_search: %s did not settle in %d steps" % (corner, STEPS))
+            high, error_high = middle, middle_error
+            if side == 1 and not math.isinf(error_low):
+                error_low *= 0.5
+            side = 1
+    raise SearchError("%s did not settle in %d steps" % (corner, STEPS))
 
 
-def main():
-    settings = {corner: trim(corner, vdd) for corner, vdd in CORNERS.items()}
+def starting_points():
+    # The committed settings are the first guess; a missing file starts at mid-range.
+    try:
+        text = open(OUTPUT).read()
+    except OSError:
+        return {}
+    return {name: float(value) for name, value in re.findall(r"vctrl_(\w+)=([0-9.]+)", text)}
+
+
+def write_include(settings):
     with open(OUTPUT, "w") as deck:
         deck.write("* vctrl.inc: delay control for each locked corner\n")
-        deck.write("* Generated by tools/vctrl_search.py (make vctrl) for tau = %.0f ps on the\n" % TARGET_PS)
-        deck.write("* nominal schematic; do not edit by hand.\n")
+        deck.write("* Generated by tools/vctrl_search.py (make vctrl), for a spectral peak of\n")
+        deck.write("* %.1f MHz in the pulse bench, through signoff sim. Do not edit by hand.\n" % TARGET_MHZ)
         deck.write(".param vctrl_tt=%.4f vctrl_ss_cold=%.4f vctrl_ff_hot=%.4f\n"
                    % (settings["tt"], settings["ss_cold"], settings["ff_hot"]))
         deck.write(".param vctrl={corner_code==0 ? vctrl_tt : corner_code==1 ? vctrl_ss_cold : vctrl_ff_hot}\n")
-    print("wrote", OUTPUT)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="trim vctrl for the spectral peak")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--corners", nargs="+", default=LOCKED)
+    parser.add_argument("--table", help="write 'corner vctrl fpeak_mhz' lines here instead of vctrl.inc")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--start", nargs="+", default=[],
+                        help="CORNER=VOLTS, a first guess in place of vctrl.inc's")
+    parser.add_argument("--supply", nargs="+", default=["tt=1.80", "ss_cold=1.62", "ff_hot=1.98"],
+                        help="CORNER=VOLTS, the highest vctrl at each corner")
+    arguments = parser.parse_args()
+
+    starts = starting_points()
+    starts.update({name: float(volts) for name, volts in (entry.split("=") for entry in arguments.start)})
+    guess = starts.get("tt", 0.8)
+    supplies = {name: float(volts) for name, volts in (entry.split("=") for entry in arguments.supply)}
+    missing = [corner for corner in arguments.corners if corner not in supplies]
+    if missing:
+        sys.exit("vctrl_search: no supply given for %s" % " ".join(missing))
+
+    def one(corner):
+        start = starts.get(corner, guess)
+        return trim(arguments.config, corner, start, "build/vctrl/%s" % corner,
+                    lambda line: print(line, flush=True), supplies[corner])
+
+    try:
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            found = dict(zip(arguments.corners, pool.map(one, arguments.corners)))
+    except SearchError as error:
+        sys.exit("vctrl_search: %s" % error)
+
+    if arguments.table:
+        with open(arguments.table, "w") as table:
+            for corner, (vctrl, mhz) in found.items():
+                table.write("%s %.4f %.1f\n" % (corner, vctrl, mhz))
+        print("wrote", arguments.table)
+    else:
+        if set(found) != set(LOCKED):
+            sys.exit("vctrl_search: vctrl.inc needs all of %s" % " ".join(LOCKED))
+        write_include({corner: vctrl for corner, (vctrl, _) in found.items()})
+        print("wrote", OUTPUT)
 
 
 if __name__ == "__main__":

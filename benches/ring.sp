@@ -1,0 +1,74 @@
+* ring bench
+* ==============================================================================
+* ring.sp               ring period against the pulse-mode stage delay
+* ==============================================================================
+
+.include ../netlist/vcdl.spice
+.include ../netlist/core.spice
+.include vctrl.inc
+
+.param vdd=1.8 corner_code=0
+.param tedge=30p
+
+* ------------------------------------------------------------------------------
+* Supplies and drive
+* ------------------------------------------------------------------------------
+vdd   vdd      0 {vdd}
+vctl  vctrl_src 0 {vctrl}
+rctl  vctrl_src vctrl 1k
+iref  vdd      iref 50u
+
+* One clk pulse from 0.2 to 1.4 ns gives the pulse-mode edges. sel closes the
+* ring at 2 ns, once the line has settled, with clk low as the sequencer leaves
+* it.
+vclk  clk_src  0 pwl(0 0 200p 0 {200p+tedge} {vdd} 1.4n {vdd} {1.4n+tedge} 0)
+xbclk clk_src  0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
+vsel  sel_src  0 pwl(0 0 2n 0 {2n+tedge} {vdd})
+xbsel sel_src  0 0 vdd vdd sel sky130_fd_sc_hd__buf_4
+
+vdp   dp_src   0 {vdd}
+xbdp  dp_src   0 0 vdd vdd dp sky130_fd_sc_hd__buf_4
+vdn   dn_src   0 0
+xbdn  dn_src   0 0 vdd vdd dn sky130_fd_sc_hd__buf_4
+
+* ------------------------------------------------------------------------------
+* Line with its real tap loads
+* ------------------------------------------------------------------------------
+xline clk sel vctrl t0 t1 t2 t3 t4 t5 t6 t7 ring_tap vdd 0 vcdl
+xcore t0 t1 t2 t3 t4 t5 t6 t7 dp dn vbias outp outn vdd 0 core
+xbias iref vbias vdd 0 weight_bias
+cring ring_tap 0 5f
+cpadp outp 0 0.2p
+cpadn outn 0 0.2p
+rant  outp outn 100
+
+.save v(xline.e0) v(xline.e1) v(xline.e6) v(vdd)
+.tran 1p 20n 0 5p
+
+.control
+set num_threads=1
+run
+let half = v(vdd)[0]/2
+
+* ------------------------------------------------------------------------------
+* Pulse-mode stage delay, falling edge, e1 to e6
+* ------------------------------------------------------------------------------
+meas tran fall5 trig v(xline.e1) val=$&half fall=1 targ v(xline.e6) val=$&half fall=1
+let tau_ps = fall5/5*1e12
+echo "tau_ps = $&tau_ps"
+
+* ------------------------------------------------------------------------------
+* Ring period
+* ------------------------------------------------------------------------------
+* The on-chip decoupling of vctrl settles within about 10 ns of ring, so the
+* first seven periods after sel are skipped and the next three averaged.
+meas tran tstart when v(xline.e1)=$&half fall=9
+meas tran tstop  when v(xline.e1)=$&half fall=12
+let ring_period_ps = (tstop-tstart)/3*1e12
+let ring_error_pct = 100*abs(ring_period_ps-13*tau_ps)/(13*tau_ps)
+echo "ring_period_ps = $&ring_period_ps"
+echo "ring_error_pct = $&ring_error_pct"
+rusage time
+.endc
+
+.end

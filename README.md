@@ -16,17 +16,23 @@ logic counts against a tester clock.
 
 ## 1. Block diagram
 
+Stage 0 inverts clk, so every rising clk edge launches a falling edge down the
+line, and each combiner forms its pulse between the falls of two adjacent
+taps. With sel high, stage 0 takes e6 in place of clk and the 13 matched
+half-stages of stage 0 and dc1 to dc6 ring with a period of 13 stage delays.
+hold keeps both pair gates low, so no output current flows in test mode.
+
 ```
- clk ──►┌─────────┐ e0  ┌─────┐ e1        e5 ┌─────┐ e6  ┌─────┐ e7
-        │ stage 0 ├──┬─►│ dc1 ├──┬─ ··· ──┬─►│ dc6 ├──┬─►│ dc7 ├──┬──► ring_tap ──► ringcount
- test_en└─────────┘  │  └─────┘  │        │  └─────┘  │  └─────┘  │     (test logic)
-        ▲ inverted e6│ tap       │ tap    │ tap       │ tap       │ tap
-        └────────────┼───────────┼────────┼───────────┘           │
-                     t0          t1       t5          t6          t7
+ clk ──►┌─────────┐ e0  ┌─────┐ e1        e5 ┌─────┐ e6 ──► tap ──►┌─────┐ e7
+        │ stage 0 ├──┬─►│ dc1 ├──┬─ ··· ──┬─►│ dc6 ├──┬─►          │ dc7 ├──┬──► ring_tap
+ sel ──►└─────────┘  │  └─────┘  │        │  └─────┘  │            └─────┘  │
+        ▲ e6 (ring)  │ tap       │ tap    │ tap       │ tap                 │ tap
+        └────────────┼───────────┼────────┼───────────┘                     │
+                     t0          t1       t5          t6                    t7
                  comb0(t0,t1) comb1(t1,t2) ... comb5(t5,t6)   comb6(t6,t7) dummy
                      │ p0         │ p1        │ p5
  iref ─► weight_bias ─► vbias ─► lobe0 ... lobe5 (tail switch, mirror, data-steered pair)
- data ─► data_driver ─► dp, dn ─► pair gates, odd lobes cross-connected
+ data, hold ─► data_driver ─► dp, dn ─► pair gates, odd lobes cross-connected
                      outp, outn ◄── out_load (2 x 150 ohm poly to vdd), 100 ohm antenna
 ```
 
@@ -56,17 +62,22 @@ signoff/pending.
 
 ## 3. Commands
 
+The Makefile builds and checks everything from source.
+
 | Command | What it does |
 |---|---|
-| `make` | Netlists the xschem cells and compiles the test logic for Icarus |
+| `make` | Netlists the xschem cells, compiles the test logic for Icarus and draws the core in Magic |
 | `make test` | Runs the unit tests, the logic smoke bench and `signoff run` on every configuration in signoff/ |
 | `make pulse` | Runs the pulse bench at tt and plots the pulse and its spectrum to doc/pulse_tt.png |
-| `make vctrl` | Searches vctrl for a 119 ps stage at each locked corner and writes benches/vctrl.inc |
+| `make vctrl` | Searches vctrl at each locked corner for a spectral peak at 3993.6 MHz and writes benches/vctrl.inc |
+| `make crossings` | Trims vctrl and runs each block's bench once at the crossing corners of crossings/crossings.toml |
+| `make layout-png` | Draws doc/core_layout.png from the built layout |
 
 ## 4. Tools
 
 The project needs ngspice 45, xschem with the SKY130 kit at `$PDK_ROOT`,
-Icarus Verilog 13, Python 3 with the packages in requirements.txt, and
+Magic for the drawn core, Icarus Verilog 13, Python 3 with the packages in
+requirements.txt (KLayout's Python module for the layout picture only), and
 `signoff`, the sign-off command of this machine. `signoff run` ends with one
 verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands in signoff/pending, which lists the rows not yet met and
@@ -74,13 +85,17 @@ the parts not yet built.
 
 ## 5. Layout of the sources
 
+The sources are arranged as follows.
+
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf cells, one xschem schematic each |
 | netlist/ | vcdl.spice, core.spice and pulsegen.spice, the levels above the cells |
-| benches/ | ngspice benches, the pulse measurement and the trim setting |
+| layout/ | core.tcl and parts.tcl, which draw the core in Magic with the PDK's device generators |
+| benches/ | ngspice benches, the pulse and energy measurements and the trim setting |
 | rtl/ | ringcount.sv, the production-test counter |
-| tests/ | Unit tests of the measurement, the logic smoke bench and test inputs |
-| tools/ | The trim search and the plot script |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review, design notes and plots |
+| tests/ | Unit tests of the measurements, the logic smoke bench, test inputs and the planted faults |
+| tools/ | The trim search, the crossing runs and the plot scripts |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| crossings/ | The configuration of the crossing corners, which CI does not run |
+| doc/ | Design review, design notes, crossings and plots |
