@@ -51,7 +51,7 @@ crossings: all
 pulse: all
 	signoff sim $(CONFIG) pulse --corner tt --samples 0 --out build/pulse
 	$(PYTHON) tools/plot_pulse.py build/pulse/spec/pulse/tt/pulse.dat doc/pulse_tt.png \
-	    "pulse bench, tt, schematic (make pulse)"
+	    "pulse bench, tt, extracted core (make pulse)"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -3,7 +3,6 @@
 # energy_post.py      last pulse of the energy bench record
 # ==============================================================================
 
-import os
 import sys
 
 import numpy as np
@@ -48,18 +47,8 @@ def measure_last(record):
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) > 2:
-        return fail("usage: energy_post.py [FILE]")
-    if len(argv) == 2:
-        path = argv[1]
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            return fail("no file named and SIGNOFF_DIR is not set")
-        path = os.path.join(folder, "energy.dat")
-
     try:
-        figures = measure_last(pulsemeas.read_record(path))
+        figures = measure_last(pulsemeas.read_record(pulsemeas.record_path(argv, "energy.dat")))
     except pulsemeas.MeasureError as error:
         return fail(error)
 

@@ -3,7 +3,6 @@
 # pulse_post.py       figures of the pulse bench record
 # ==============================================================================
 
-import os
 import sys
 
 import pulsemeas
@@ -15,18 +14,8 @@ def fail(reason):
 
 
 def main(argv):
-    if len(argv) > 2:
-        return fail("usage: pulse_post.py [FILE]")
-    if len(argv) == 2:
-        path = argv[1]
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            return fail("no file named and SIGNOFF_DIR is not set")
-        path = os.path.join(folder, "pulse.dat")
-
     try:
-        record = pulsemeas.read_record(path)
+        record = pulsemeas.read_record(pulsemeas.record_path(argv, "pulse.dat"))
         figures, notes, problems = pulsemeas.measure(record)
     except pulsemeas.MeasureError as error:
         return fail(error)

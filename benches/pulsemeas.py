@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 from typing import NamedTuple
 
 import numpy as np
@@ -31,6 +32,19 @@ class Record(NamedTuple):
 # ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
+
+def record_path(argv, default_name):
+    """The record named on the command line, else default_name in the run
+    folder that signoff gives in SIGNOFF_DIR."""
+    if len(argv) > 2:
+        raise MeasureError(f"usage: {os.path.basename(argv[0])} [FILE]")
+    if len(argv) == 2:
+        return argv[1]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no file named and SIGNOFF_DIR is not set")
+    return os.path.join(folder, default_name)
+
 
 def read_record(path):
     try:

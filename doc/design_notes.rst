@@ -277,3 +277,144 @@ falling tap takes the charge of z through the pass device, and the buffer then
 needed about 150 ps to pull the tap down. The core bench now drives each tap
 through the line's own tap buffer, as the product does, and gives 0.52 V at
 ss_cold.
+
+27. Data edge in the pulse window
+=================================
+
+On the extracted core the nominal sum of the +1 and -1 pulses reads 5.2 to
+8.5 % over the corners, against 0.15 % on the schematic at tt. Within 3 ns of
+the rising clk edge the two pulses cancel to 0.27 % of the peak. The rest is
+a 21 mV differential step at the falling clk edge 10 ns later, where data
+changes. The drawn dp line couples 21.5 fF into outp and 5.9 fF into outn, and
+dn the reverse, so each data edge puts a short differential glitch on the
+antenna. The pulse bench's +1 window holds the 1 to 0 data edge, and its -1
+window holds no data edge, so the glitch enters the sum once. The bpsk_sum row
+still holds (8.62 % worst, ff_hot sample 17), but with little margin. The
+cure is a crossover of dp and dn half way along the lobe row, so that each
+couples equally into outp and outn. It is not drawn yet.
+
+28. Pulse bench step settings
+=============================
+
+The step ceiling of the pulse bench was chosen against a reference run at tt
+with a 1 ps ceiling, on the schematic of one frozen netlist, by running the
+sign-off's own deck and initialisation file under ngspice. The table gives
+the CPU time of one run with two runs at once and the figures that moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (s)
+     - vpp_diff (V)
+     - sum_pct
+     - Latency shift (ps)
+   * - 1 ps (reference)
+     - 304
+     - 0.55671
+     - 0.014
+     - 0
+   * - 5 ps
+     - 71
+     - 0.55659
+     - 0.014
+     - +0.37
+   * - 10 ps (first cut)
+     - 32
+     - 0.55554
+     - 0.017
+     - +1.62
+   * - 20 ps, trtol 0.5 (chosen)
+     - 43
+     - 0.55653
+     - 0.020
+     - +0.53
+   * - 20 ps, trtol 0.3
+     - 34
+     - 0.55653
+     - 0.319
+     - +0.26
+   * - 50 ps, trtol 1
+     - 22
+     - 0.55659
+     - 0.905
+     - +1.05
+
+The latency shift is common to both pulses (their skew stayed under 0.1 ps),
+so it does not enter the sum. The chosen setting keeps the nominal sum at the
+reference's level at a seventh of its cost. fpeak_ghz, bw10_mhz and
+inband_pct moved by at most 2 MHz, 1 MHz and 0.1 % in every setting.
+
+29. Pulses at 10 and 50 Mpulse/s
+================================
+
+The energy bench runs at 10 Mpulse/s and measures its last pulse with the
+pulse bench's measurement. In the sign-off run of the tree committed as
+a4dea8b (extracted core) the last pulse at 10 Mpulse/s gave vpp_diff of
+0.570, 0.567 and 0.539 V and fpeak of 3.986, 3.984 and 3.992 GHz at tt,
+ss_cold and ff_hot. The pulse bench at 50 Mpulse/s gave 0.577, 0.587 and
+0.552 V and 3.995, 3.995 and 3.994 GHz. The idle tail and foot nodes
+therefore change the swing by at most 3.5 % and the peak by at most 11 MHz.
+
+30. CPU time of the benches
+===========================
+
+The table gives the ngspice analysis time of every run of the sign-off run of
+the tree committed as a4dea8b, with eight runs at once (six of the sign-off
+and two of the crossing runs). The delay cell and ring benches printed no
+time in that run, and their figures are from single runs while designing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Mean (s)
+     - Longest (s)
+     - Sum (s)
+   * - pulse (extracted core)
+     - 93
+     - 66
+     - 97
+     - 6169
+   * - ringtest (extracted core)
+     - 3
+     - 564
+     - 598
+     - 1692
+   * - combiner (extracted core)
+     - 33
+     - 16
+     - 24
+     - 531
+   * - energy (extracted core)
+     - 3
+     - 104
+     - 115
+     - 313
+   * - delay_cell
+     - 3
+     - about 30
+     - 34
+     - about 90
+   * - ring
+     - 3
+     - about 40
+     - 44
+     - about 120
+   * - lobe_cell
+     - 3
+     - 4
+     - 4
+     - 12
+   * - core (signoff/core.toml)
+     - 3
+     - 3
+     - 3
+     - 9
+
+The sum is about 8,940 s (149 minutes), and DRC, LVS, extraction, the two
+faults and the build add about two minutes. On a machine with 2 cores the run
+would take about half the CPU time plus the longest run, 75 + 10 = 85
+minutes, within the 100-minute budget. The runs would be faster there, since
+the table's times include the contention of eight runs at once.

@@ -106,11 +106,11 @@ The table lists every finding in the order it was raised.
      - Three or four ring windows with every combiner switching take 14 to
        43 min a corner.
      - moderate
-     - tck is shaped to close after 256 ring periods, and the transient ends
-       at valid.
-     - Ringtest bench, analysis time in its log at each corner: 2269 s at tt
-       and 1752 s at ss_cold in the run of .ci/run on commit 582d669, and
-       no result at ff_hot within 40 minutes. The row ring_delay is open.
+     - tck is shaped to close after 96 nominal ring periods, then clocks
+       valid with short periods, and the transient ends at valid.
+     - Ringtest bench, analysis time in its log at each corner: 564 s on
+       average and 598 s at most in the sign-off run of the tree committed
+       as a4dea8b, with row ring_delay met (0.99 % worst).
 
 2. Findings of the second review
 ================================

@@ -9,14 +9,34 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from vctrl_search import stage_delay_ps
+import re
+import subprocess
 
 TARGET_PS = 119.0
+CONFIG = "signoff/pulsegen.toml"
 # corner, extra conditions, label, vctrl points
 CASES = [
-    ("ss_cold", [], "ss, 1.62 V, -40 C", [0.86, 0.88, 0.90, 0.95, 1.00, 1.10, 1.30, 1.62]),
-    ("ff_hot", ["temp=-40"], "ff, 1.98 V, -40 C", [0.62, 0.64, 0.66, 0.68, 0.70, 0.75, 0.85, 1.00, 1.98]),
+    ("ss_cold", [], "ss, 1.62 V, -40 C", [0.95, 1.00, 1.05, 1.10, 1.20, 1.30, 1.45, 1.62]),
+    ("ff_hot", ["temp=-40"], "ff, 1.98 V, -40 C", [0.70, 0.72, 0.75, 0.80, 0.85, 1.00, 1.30, 1.98]),
 ]
+
+
+def stage_delay_ps(corner, vctrl, conditions, out):
+    # One --at for each condition: a negative value inside a comma list is refused.
+    command = ["signoff", "sim", CONFIG, "delay_cell", "--out", out, "--corner", corner, "--samples", "0"]
+    for condition in list(conditions) + ["vctrl=%.5f" % vctrl]:
+        command += ["--at", condition]
+    result = subprocess.run(command, capture_output=True, text=True)
+
+    # A missed block row also exits 1, so only a missing figure stops the sweep.
+    # A line starved so far that no edge reaches e6 counts as infinitely slow.
+    match = re.search(r"\btau_fall_ps=([-+0-9.eE]+)", result.stdout)
+    if match is None and "found nothing" in result.stdout:
+        return math.inf
+    if match is None or "ngspice:" in result.stdout:
+        sys.exit("tau_sweep: no tau_fall_ps at %s, vctrl %.4f V:\n%s%s"
+                 % (corner, vctrl, result.stdout, result.stderr))
+    return float(match.group(1))
 
 
 def main(image_path, table_path):
@@ -32,7 +52,7 @@ def main(image_path, table_path):
     axis.set_ylim(0, 400)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("stage delay (ps)")
-    axis.set_title("delay_cell bench, schematic (make curves)", fontsize=10)
+    axis.set_title("delay_cell bench, falling edge (make curves)", fontsize=10)
     axis.legend()
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -38,27 +38,36 @@ hold keeps both pair gates low, so no output current flows in test mode.
 
 ## 2. Results
 
-The table gives the figures of the pulse generator at the typical corner
-(tt, 1.80 V, 27 °C). Every figure is from the schematic with estimated wire
-loads, none from a drawn layout, and was printed by the sign-off run
-`signoff run signoff/pulsegen.toml` of .ci/run on commit 582d669,
-2026-12-21. Later commits up to this table changed no circuit, bench or
-limit. The pulse at tt is plotted in doc/pulse_tt.png (make pulse), and the
-stage delay against vctrl at ss_cold and at ff, 1.98 V, -40 °C in
-doc/tau_vctrl.png (make curves). Open rows and their reasons are in
-signoff/pending.
+The table gives every figure at its worst corner over tt (1.80 V, 27 °C),
+ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C), each with the delay
+control that `make vctrl` found there. The figures were printed by the
+sign-off run `signoff run signoff/pulsegen.toml` of 2026-12-22 on the tree
+committed as a4dea8b. Pulse, energy and ring figures are from the whole
+circuit with the core extracted from its drawn layout (combiners, lobe cells
+and load resistors) and the delay line, bias and data driver as schematics
+with estimated wire loads. Open rows and their reasons are in signoff/pending.
 
-| Figure | tt | Limit | Row |
-|---|---|---|---|
-| Lobes, alternating and inverting with data | 6 | exactly 6 | function_tt, met |
-| Differential output vpp_diff | 0.525 V | at least 0.4 V | vpp, met (0.499 V worst, ff_hot) |
-| Spectral peak fpeak_ghz | 3.845 GHz | 3.7 to 4.3 GHz | fpeak, met (3.761 GHz worst, ss_cold) |
-| Bandwidth at -10 dB bw10_mhz | 2261 MHz | at least 500 MHz | bw10, met |
-| Energy within 3.1 to 4.9 GHz inband_pct | 86.3 % | at least 70 % | inband, met |
-| Sum of +1 and -1 pulses sum_pct, nominal | 0.08 % | at most 10 % | bpsk_sum, open |
-| Sum of +1 and -1 pulses sum_pct, worst of 30 mismatch samples | 12.4 % | at most 10 % | bpsk_sum, open |
-| Energy per pulse at 10 Mpulse/s pulse_pj | 32.9 pJ | at most 40 pJ | energy, met |
-| Ring count against pulse-mode delay delay_error_pct | 23.2 % | at most 5 % | ring_delay, open (36.7 % at ss_cold, ff_hot did not finish in 40 minutes) |
+| Figure | Worst value | Limit | Row | Source |
+|---|---|---|---|---|
+| Lobes, alternating and inverting with data | 6 at every corner and in all 90 mismatch samples | exactly 6 | function_tt, function, met | extracted |
+| Differential output vpp_diff | 0.552 V (ff_hot) | at least 0.4 V | vpp, met | extracted |
+| Differential output, stretch | 0.552 V (ff_hot) | at least 0.6 V | vpp_stretch, printed only | extracted |
+| Spectral peak fpeak_ghz | 3.994 to 3.995 GHz | 3.7 to 4.3 GHz | fpeak, met | extracted |
+| Bandwidth at -10 dB bw10_mhz | 2329 MHz (ss_cold) | at least 500 MHz | bw10, met | extracted |
+| Energy within 3.1 to 4.9 GHz inband_pct | 86.7 % (ff_hot) | at least 70 % | inband, met | extracted |
+| Sum of +1 and -1 pulses sum_pct, 30 mismatch samples a corner | 8.62 % (ff_hot, sample 17) | at most 10 % | bpsk_sum, met | extracted |
+| Energy per pulse at 10 Mpulse/s pulse_pj | 37.4 pJ (tt) | at most 40 pJ | energy, met | extracted |
+| Ring count against pulse-mode delay delay_error_pct | 0.99 % (ff_hot) | at most 5 % | ring_delay, met | extracted |
+| Spectral peak of the model against the transistors | not built | within 3 % | model_fpeak, open | |
+| Logic bench, reset test and stock flow | not built | | logic_*, flow_*, open | |
+
+Most of the sum comes from the data edge at the falling clk edge, which the
+drawn dp and dn lines couple unequally into outp and outn (design notes,
+section 27). The drawn core on its own is judged by `signoff run
+signoff/core.toml`, which passes with zero DRC errors, an LVS match and a
+swing of 0.52 to 0.58 V on the extracted core over the three corners. The
+pulse at tt, on the extracted core, is plotted in doc/pulse_tt.png (make
+pulse), and the drawn core in doc/core_layout.png (make layout-png).
 
 ## 3. Commands
 
