@@ -418,3 +418,16 @@ faults and the build add about two minutes. On a machine with 2 cores the run
 would take about half the CPU time plus the longest run, 75 + 10 = 85
 minutes, within the 100-minute budget. The runs would be faster there, since
 the table's times include the contention of eight runs at once.
+
+31. Operating point of the delay cell bench at ff, -40 °C
+========================================================
+
+At ff, -40 °C and 1.98 V the delay cell bench's operating point fails for
+vctrl of 0.80 V and above (gmin and source stepping both fail), and the
+transient operating point that ngspice falls back on did not converge within
+30 minutes. At 0.75 V it converges. The bench holds two lines, one at the
+corner's vctrl and one at vctrl = vdd, and the inner nodes of the disabled
+stage-0 copies are held only by the 1 Tohm shunts. So the figures of the
+delay cell bench at ff_cold_high are missing from the crossings, and the
+curve of τ against vctrl (make curves) could not be redrawn for the rebuilt
+line, so the first cut's curve was removed. The cause is not found yet.

@@ -16,6 +16,8 @@ START = {"ss_hot_low": 1.25, "ff_cold_high": 0.805, "ff_hot_low": 0.78,
          "ss_cold_passives_low": 1.10, "ff_hot_passives_high": 0.785}
 CROSSINGS = list(SUPPLY)
 BENCHES = ["delay_cell", "combiner", "ring", "lobe_cell", "pulse"]
+# The output stage has no delay line, so its bench takes no vctrl
+NO_VCTRL = {"lobe_cell"}
 TABLE = "build/crossings/vctrl.txt"
 RESULTS = "build/crossings/results.txt"
 JOBS = 2
@@ -28,6 +30,29 @@ def trimmed():
                "--start", *("%s=%.3f" % item for item in START.items())]
     if subprocess.run(command).returncode != 0:
         sys.exit("crossings: the trim search failed")
+    return read_table()
+
+
+def run(corner, bench, vctrl):
+    out = "build/crossings/%s/%s" % (corner, bench)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out]
+    if bench not in NO_VCTRL:
+        command += ["--at", "vctrl=%.5f" % vctrl]
+    result = subprocess.run(command, capture_output=True, text=True)
+    with open(out + ".log", "w") as log:
+        log.write(result.stdout + result.stderr)
+
+    # signoff names the run "BENCH CORNER vctrl=...", and each row ends "at CORNER vctrl=..."
+    figures = re.search(r"^%s %s\b[^:]*: (.*)$" % (bench, corner), result.stdout, re.M)
+    rows = re.findall(r"^row (\S+), (met|missed)[^:]*: (.*) at %s\b.*$" % corner, result.stdout, re.M)
+    # A bench that printed no figures could not run, which is a failure of the
+    # crossing and not a missed row.
+    if figures is None:
+        return corner, bench, None, rows, result.stdout[-1500:] + result.stderr[-1500:]
+    return corner, bench, figures.group(1), rows, ""
+
+
+def read_table():
     settings = {}
     for line in open(TABLE):
         corner, vctrl, mhz = line.split()
@@ -37,23 +62,14 @@ def trimmed():
     return settings
 
 
-def run(corner, bench, vctrl):
-    out = "build/crossings/%s/%s" % (corner, bench)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "--out", out, "--at", "vctrl=%.5f" % vctrl]
-    result = subprocess.run(command, capture_output=True, text=True)
-    figures = re.search(r"^%s %s: (.*)$" % (bench, corner), result.stdout, re.M)
-    rows = re.findall(r"^row (\S+), (met|missed)[^:]*: (.*) at %s$" % corner, result.stdout, re.M)
-    # A bench that printed no figures could not run, which is a failure of the
-    # crossing and not a missed row.
-    if figures is None:
-        return corner, bench, None, rows, result.stdout[-1500:] + result.stderr[-1500:]
-    return corner, bench, figures.group(1), rows, ""
-
-
-def main():
-    settings = trimmed()
-    jobs = [(corner, bench, settings[corner][0]) for corner in CROSSINGS for bench in BENCHES]
+def main(argv):
+    # --keep-trim reruns the benches on the settings of the last trim search,
+    # and names of the form CORNER/BENCH leave those runs out.
+    keep = "--keep-trim" in argv
+    skipped = {name for name in argv[1:] if "/" in name}
+    settings = read_table() if keep else trimmed()
+    jobs = [(corner, bench, settings[corner][0]) for corner in CROSSINGS for bench in BENCHES
+            if "%s/%s" % (corner, bench) not in skipped]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
 
@@ -62,6 +78,9 @@ def main():
         for corner in CROSSINGS:
             vctrl, mhz = settings[corner]
             report.write("== %s  vctrl %.4f V  fpeak %.1f MHz\n" % (corner, vctrl, mhz))
+            for bench in BENCHES:
+                if "%s/%s" % (corner, bench) in skipped:
+                    report.write("%-10s left out of this run\n" % bench)
             for found_corner, bench, figures, rows, failure in results:
                 if found_corner != corner:
                     continue
@@ -77,4 +96,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
