@@ -11,7 +11,11 @@ delay control that the trim search finds there. The runs were made by
 which takes no delay control, by
 ``signoff sim crossings/crossings.toml lobe_cell --corner NAME --samples 0``
 on the same tree. The core is extracted from its drawn layout in the pulse,
-combiner, ring and delay cell benches.
+combiner, ring and delay cell benches. That run of the script read no figure
+from signoff's output, whose run names carry the vctrl setting, so the
+figures below were read from the output that it kept in
+build/crossings/results.txt. The script's parser was corrected afterwards
+and has not been run end to end since.
 
 1. Corners
 ==========
