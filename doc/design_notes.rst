@@ -419,6 +419,11 @@ would take about half the CPU time plus the longest run, 75 + 10 = 85
 minutes, within the 100-minute budget. The runs would be faster there, since
 the table's times include the contention of eight runs at once.
 
+The whole .ci/run in a clean clone of commit 750d9d5 with an empty HOME took
+1806 s on 8 cores, with two crossing runs sharing the machine for most of
+it, and its child processes used 158 minutes of CPU. Half of that plus the
+longest run gives 89 minutes for a machine with 2 cores.
+
 31. Operating point of the delay cell bench at ff, -40 °C
 ========================================================
 

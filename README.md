@@ -40,9 +40,10 @@ hold keeps both pair gates low, so no output current flows in test mode.
 
 The table gives every figure at its worst corner over tt (1.80 V, 27 °C),
 ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C), each with the delay
-control that `make vctrl` found there. The figures were printed by the
-sign-off run `signoff run signoff/pulsegen.toml` of 2026-12-22 on the tree
-committed as a4dea8b. Pulse, energy and ring figures are from the whole
+control that `make vctrl` found there. The figures were printed by
+`signoff run signoff/pulsegen.toml` in the run of .ci/run on a clean clone
+of commit 750d9d5 on 2026-12-22, and identically by the same command on the
+tree committed as a4dea8b. Pulse, energy and ring figures are from the whole
 circuit with the core extracted from its drawn layout (combiners, lobe cells
 and load resistors) and the delay line, bias and data driver as schematics
 with estimated wire loads. Open rows and their reasons are in signoff/pending.
