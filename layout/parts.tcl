@@ -172,9 +172,19 @@ proc gate_bar {dev side} {
         return [list $x_pad $y_pin]
     }
 
+    lassign [gate_stubs $dev] x_bar ys
+    set y_pin [expr {$side eq "top" ? $cy + $fy + 0.5 : $cy - $fy - 0.5}]
+    lappend ys $y_pin
+    vwire metal1 $x_bar [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.30
+    via via1 $x_bar $y_pin
+    return [list $x_bar $y_pin]
+}
+
+# Metal1 stubs from the gate contacts at both ends to the bar's column on the
+# left. Returns the bar's x and the stubs' heights.
+proc gate_stubs {dev} {
     set x_bar [expr {[lindex [dict get $dev cols] 0] - 0.515}]
-    set y_lo 1e9
-    set y_hi -1e9
+    set ys {}
     foreach end {top bottom} {
         set pads [dict get $dev $end]
         set x_max -1e9
@@ -184,17 +194,9 @@ proc gate_bar {dev side} {
         }
         set y [lindex $pads 0 2]
         rect metal1 [expr {$x_bar - 0.15}] [expr {$y - 0.115}] $x_max [expr {$y + 0.115}]
-        set y_lo [expr {min($y_lo, $y)}]
-        set y_hi [expr {max($y_hi, $y)}]
+        lappend ys $y
     }
-    if {$side eq "top"} {
-        set y_pin [expr {$cy + $fy + 0.5}]
-    } else {
-        set y_pin [expr {$cy - $fy - 0.5}]
-    }
-    vwire metal1 $x_bar [expr {min($y_lo, $y_pin)}] [expr {max($y_hi, $y_pin)}] 0.30
-    via via1 $x_bar $y_pin
-    return [list $x_bar $y_pin]
+    return [list $x_bar $ys]
 }
 
 # Body contact along one side of the guard ring, on metal1 out to x_end
@@ -331,19 +333,9 @@ proc gate_strap {dev side} {
     }
     set cy [dict get $dev cy]
     set fy [dict get $dev fy]
-    set x_bar [expr {[lindex [dict get $dev cols] 0] - 0.515}]
-    set ys {}
-    foreach end {top bottom} {
-        set pads [dict get $dev $end]
-        set x_max -1e9
-        foreach p $pads {
-            lassign $p x1 x2 y
-            set x_max [expr {max($x_max, $x2)}]
-        }
-        set y [lindex $pads 0 2]
-        rect metal1 [expr {$x_bar - 0.15}] [expr {$y - 0.115}] $x_max [expr {$y + 0.115}]
+    lassign [gate_stubs $dev] x_bar ys
+    foreach y $ys {
         via via1 $x_bar $y
-        lappend ys $y
     }
     set y_pin [expr {$side eq "top" ? $cy + $fy + 0.5 : $cy - $fy - 0.5}]
     lappend ys $y_pin
