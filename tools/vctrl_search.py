@@ -103,7 +103,7 @@ def trim(config, corner, start, out, log, highest):
 
 
 def starting_points():
-    # The committed settings are the first guess; a missing file starts at mid-range.
+    # The committed settings are the first guess; without the file tt's guess is 0.8 V.
     try:
         text = open(OUTPUT).read()
     except OSError:
@@ -121,6 +121,11 @@ def write_include(settings):
         deck.write(".param vctrl={corner_code==0 ? vctrl_tt : corner_code==1 ? vctrl_ss_cold : vctrl_ff_hot}\n")
 
 
+def corner_volts(entries):
+    """{corner: volts} from CORNER=VOLTS entries."""
+    return {name: float(volts) for name, volts in (entry.split("=") for entry in entries)}
+
+
 def main():
     parser = argparse.ArgumentParser(description="trim vctrl for the spectral peak")
     parser.add_argument("--config", default=CONFIG)
@@ -134,9 +139,9 @@ def main():
     arguments = parser.parse_args()
 
     starts = starting_points()
-    starts.update({name: float(volts) for name, volts in (entry.split("=") for entry in arguments.start)})
+    starts.update(corner_volts(arguments.start))
     guess = starts.get("tt", 0.8)
-    supplies = {name: float(volts) for name, volts in (entry.split("=") for entry in arguments.supply)}
+    supplies = corner_volts(arguments.supply)
     missing = [corner for corner in arguments.corners if corner not in supplies]
     if missing:
         sys.exit("vctrl_search: no supply given for %s" % " ".join(missing))
