@@ -421,8 +421,10 @@ the table's times include the contention of eight runs at once.
 
 The whole .ci/run in a clean clone of commit 750d9d5 with an empty HOME took
 1806 s on 8 cores, with two crossing runs sharing the machine for most of
-it, and its child processes used 158 minutes of CPU. Half of that plus the
-longest run gives 89 minutes for a machine with 2 cores.
+it, and its child processes used 158 minutes of CPU. Run again alone on a
+clean clone of commit 9ea98ff, it took 1200 s and 135 minutes of CPU, with
+the same figures. Half of that CPU time plus the longest run gives
+78 minutes for a machine with 2 cores.
 
 31. Operating point of the delay cell bench at ff, -40 °C
 ========================================================
