@@ -16,6 +16,8 @@ all: xschem rtl
 
 include mk/rtl.mk
 -include mk/layout.mk
+-include mk/logic.mk
+-include mk/flow.mk
 
 # ------------------------------------------------------------------------------
 # Leaf cells
