@@ -10,6 +10,8 @@
 .param vdd=1.8 corner_code=0
 .param tedge=30p
 
+.include test_logic_cosim.inc
+
 * ------------------------------------------------------------------------------
 * Supplies and drive
 * ------------------------------------------------------------------------------
@@ -23,8 +25,15 @@ ireff vdd      ireff 50u
 * clk rises at 0.2 ns, so the edges fall, and falls at 2.2 ns
 vclk  clk_src  0 pulse(0 {vdd} 200p {tedge} {tedge} 2n 8n)
 xbclk clk_src  0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
-vsel  sel_src  0 0
-xbsel sel_src  0 0 vdd vdd sel sky130_fd_sc_hd__buf_4
+
+* test logic inputs, test_en low
+vrstn rstn_src 0 pwl(0 0 100p 0 {100p+tedge} {vdd})
+xbrst rstn_src 0 0 vdd vdd rstn_in sky130_fd_sc_hd__buf_4
+vten  ten_src  0 0
+xbten ten_src  0 0 vdd vdd test_en_in sky130_fd_sc_hd__buf_4
+vtck  tck_src  0 0
+xbtck tck_src  0 0 vdd vdd tck_in sky130_fd_sc_hd__buf_4
+xbsel sel_logic 0 0 vdd vdd sel sky130_fd_sc_hd__buf_4
 
 vdp   dp_src   0 {vdd}
 xbdp  dp_src   0 0 vdd vdd dp sky130_fd_sc_hd__buf_4

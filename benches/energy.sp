@@ -11,6 +11,8 @@
 .param vdd=1.8 corner_code=0
 .param period=100n tedge=100p
 
+.include test_logic_cosim.inc
+
 * supplies and bias
 vdd   vdd 0 {vdd}
 vbuf  vbuf 0 {vdd}
@@ -18,15 +20,21 @@ vctl  vctrl_src 0 {vctrl}
 rctl  vctrl_src vctrl 1k
 iref  vdd iref 50u
 
-* clk, data 1 0 0 1 1, sel and hold through the kit's buffer
+* clk, data 1 0 0 1 1 and the test logic's inputs through the kit's buffer
 vclk  clk_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {period/2-tedge} {period})
 xbclk clk_src 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_4
 vdata data_src 0 pwl(0 {vdd} 51n {vdd} {51n+tedge} 0 251n 0 {251n+tedge} {vdd})
 xbdat data_src 0 0 vbuf vbuf data sky130_fd_sc_hd__buf_4
-vsel  sel_src 0 0
-xbsel sel_src 0 0 vbuf vbuf sel sky130_fd_sc_hd__buf_4
-vhold hold_src 0 0
-xbhld hold_src 0 0 vbuf vbuf hold sky130_fd_sc_hd__buf_4
+vrstn rstn_src 0 pwl(0 0 0.3n 0 {0.3n+tedge} {vdd})
+xbrst rstn_src 0 0 vbuf vbuf rstn_in sky130_fd_sc_hd__buf_4
+vten  ten_src 0 0
+xbten ten_src 0 0 vbuf vbuf test_en_in sky130_fd_sc_hd__buf_4
+vtck  tck_src 0 0
+xbtck tck_src 0 0 vbuf vbuf tck_in sky130_fd_sc_hd__buf_4
+
+* sel and hold from the sequencer through the kit's buffer
+xbsel sel_logic  0 0 vbuf vbuf sel  sky130_fd_sc_hd__buf_4
+xbhld hold_logic 0 0 vbuf vbuf hold sky130_fd_sc_hd__buf_4
 
 * generator and antenna load
 xdut vdd 0 clk data vctrl iref sel hold outp outn ring_tap pulsegen

@@ -10,6 +10,8 @@
 
 .param vdd=1.8
 
+.include test_logic_cosim.inc
+
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
@@ -31,9 +33,23 @@ XBIAS iref vbias vdd 0 weight_bias
 * Data path
 * ------------------------------------------------------------------------------
 VDATA  data_in 0 pwl(0 0 {tdrise-25p} 0 {tdrise+25p} {vdd} {tdfall-25p} {vdd} {tdfall+25p} 0)
-VHOLD  hold_in 0 0
 XBUFD  data_in 0 0 vdd vdd data    sky130_fd_sc_hd__buf_4
-XBUFH  hold_in 0 0 vdd vdd hold    sky130_fd_sc_hd__buf_4
+XBUFH  hold_logic 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
+
+* ------------------------------------------------------------------------------
+* Test logic, pulse mode
+* ------------------------------------------------------------------------------
+* hold comes from the sequencer, which needs clk and reset; no line is
+* present, so ring_tap is tied low.
+VCLK   clk_src  0 pulse(0 {vdd} 0.5n {te} {te} 2.5n 6n)
+XBUFC  clk_src  0 0 vdd vdd clk        sky130_fd_sc_hd__buf_4
+VRSTN  rstn_src 0 pwl(0 0 100p 0 {100p+te} {vdd})
+XBUFR  rstn_src 0 0 vdd vdd rstn_in    sky130_fd_sc_hd__buf_4
+VTEN   ten_src  0 0
+XBUFT  ten_src  0 0 vdd vdd test_en_in sky130_fd_sc_hd__buf_4
+VTCK   tck_src  0 0
+XBUFK  tck_src  0 0 vdd vdd tck_in     sky130_fd_sc_hd__buf_4
+VRING  ring_tap 0 0
 XDRV   data hold dp dn vdd 0 data_driver
 
 * ------------------------------------------------------------------------------

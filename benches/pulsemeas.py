@@ -46,35 +46,43 @@ def record_path(argv, default_name):
     return os.path.join(folder, default_name)
 
 
-def read_record(path):
+def read_text(path):
     try:
         with open(path, encoding="ascii") as stream:
-            text = stream.read()
+            return stream.read()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file")
     except UnicodeDecodeError:
         raise MeasureError(f"{path}: not a text file")
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}")
-    return parse_record(text.splitlines(), path)
+
+
+def read_record(path):
+    return parse_record(read_text(path).splitlines(), path)
 
 
 def parse_record(lines, name="record"):
+    return Record(*parse_table(lines, COLUMNS, name).T)
+
+
+def parse_table(lines, columns, name="record"):
+    """Rows of a wrdata file whose header names exactly `columns`."""
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not numbered:
         raise MeasureError(f"{name}: empty file")
 
     # header
     number, header = numbered[0]
-    if tuple(word.lower() for word in header) != COLUMNS:
+    if tuple(word.lower() for word in header) != tuple(columns):
         raise MeasureError(f"{name}: line {number}: header is '{' '.join(header)}', "
-                           f"expected '{' '.join(COLUMNS)}'")
+                           f"expected '{' '.join(columns)}'")
 
     # rows
     rows = []
     for number, words in numbered[1:]:
-        if len(words) != len(COLUMNS):
-            raise MeasureError(f"{name}: line {number}: {len(words)} values, expected {len(COLUMNS)}")
+        if len(words) != len(columns):
+            raise MeasureError(f"{name}: line {number}: {len(words)} values, expected {len(columns)}")
         try:
             values = [float(word) for word in words]
         except ValueError:
@@ -90,7 +98,7 @@ def parse_record(lines, name="record"):
     backwards = np.flatnonzero(np.diff(data[:, 0]) < 0)
     if backwards.size:
         raise MeasureError(f"{name}: time goes backwards after data row {backwards[0] + 1}")
-    return Record(*data.T)
+    return data
 
 
 # ------------------------------------------------------------------------------

@@ -10,6 +10,8 @@
 .param vdd=1.8 corner_code=0
 .param tedge=30p
 
+.include test_logic_cosim.inc
+
 * ------------------------------------------------------------------------------
 * Supplies and drive
 * ------------------------------------------------------------------------------
@@ -18,13 +20,21 @@ vctl  vctrl_src 0 {vctrl}
 rctl  vctrl_src vctrl 1k
 iref  vdd      iref 50u
 
-* One clk pulse from 0.2 to 1.4 ns gives the pulse-mode edges. sel closes the
-* ring at 2 ns, once the line has settled, with clk low as the sequencer leaves
-* it.
-vclk  clk_src  0 pwl(0 0 200p 0 {200p+tedge} {vdd} 1.4n {vdd} {1.4n+tedge} 0)
+* The first clk pulse, from 0.2 to 1.4 ns, gives the pulse-mode edges. The
+* sequencer takes test_en through two falling clk edges, raises hold on the
+* third and sel on the fourth, at 8.9 ns, after which clk stays low.
+vclk  clk_src  0 pwl(0 0 200p 0 {200p+tedge} {vdd} 1.4n {vdd} {1.4n+tedge} 0
++ 2.7n 0 {2.7n+tedge} {vdd} 3.9n {vdd} {3.9n+tedge} 0
++ 5.2n 0 {5.2n+tedge} {vdd} 6.4n {vdd} {6.4n+tedge} 0
++ 7.7n 0 {7.7n+tedge} {vdd} 8.9n {vdd} {8.9n+tedge} 0)
 xbclk clk_src  0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
-vsel  sel_src  0 pwl(0 0 2n 0 {2n+tedge} {vdd})
-xbsel sel_src  0 0 vdd vdd sel sky130_fd_sc_hd__buf_4
+vrstn rstn_src 0 pwl(0 0 50p 0 {50p+tedge} {vdd})
+xbrst rstn_src 0 0 vdd vdd rstn_in sky130_fd_sc_hd__buf_4
+vten  ten_src  0 pwl(0 0 100p 0 {100p+tedge} {vdd})
+xbten ten_src  0 0 vdd vdd test_en_in sky130_fd_sc_hd__buf_4
+vtck  tck_src  0 0
+xbtck tck_src  0 0 vdd vdd tck_in sky130_fd_sc_hd__buf_4
+xbsel sel_logic 0 0 vdd vdd sel sky130_fd_sc_hd__buf_4
 
 vdp   dp_src   0 {vdd}
 xbdp  dp_src   0 0 vdd vdd dp sky130_fd_sc_hd__buf_4
@@ -42,8 +52,8 @@ cpadp outp 0 0.2p
 cpadn outn 0 0.2p
 rant  outp outn 100
 
-.save v(xline.e0) v(xline.e1) v(xline.e6) v(vdd)
-.tran 1p 20n 0 5p
+.save v(xline.e0) v(xline.e1) v(xline.e6) v(vdd) v(sel)
+.tran 1p 28n 0 5p
 
 .control
 set num_threads=1
@@ -62,8 +72,9 @@ echo "tau_ps = $&tau_ps"
 * ------------------------------------------------------------------------------
 * The on-chip decoupling of vctrl settles within about 10 ns of ring, so the
 * first seven periods after sel are skipped and the next three averaged.
-meas tran tstart when v(xline.e1)=$&half fall=9
-meas tran tstop  when v(xline.e1)=$&half fall=12
+meas tran tsel   when v(sel)=$&half rise=1
+meas tran tstart when v(xline.e1)=$&half fall=8 td=$&tsel
+meas tran tstop  when v(xline.e1)=$&half fall=11 td=$&tsel
 let ring_period_ps = (tstop-tstart)/3*1e12
 let ring_error_pct = 100*abs(ring_period_ps-13*tau_ps)/(13*tau_ps)
 echo "ring_period_ps = $&ring_period_ps"

@@ -13,16 +13,14 @@
 .param half_stages = 13
 .param tau_nominal = 119p
 .param periods     = 96
-.param thold       = 6n
-.param tsel        = 16n
-.param tarm        = 25n
+.param tarm        = 45n
 .param twindow     = {periods*half_stages*tau_nominal}
 .param tclose      = {tarm+twindow}
 .param tshort      = 1.5n
 .csparam vdd       = {vdd}
 .csparam half_stages = {half_stages}
 
-.include ringcount_cosim.inc
+.include test_logic_cosim.inc
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -34,29 +32,23 @@ rctl  vctrl_src vctrl 1k
 iref  vdd iref 50u
 
 * ------------------------------------------------------------------------------
-* Pulse mode, then test mode in the sequencer's order
+* Pulse mode, then test mode through the sequencer
 * ------------------------------------------------------------------------------
 
-* The rising clk edge at 1 ns fires one pulse, on which tau is measured. hold
-* rises after the falling edge at 6 ns and sel after the one at 16 ns, each a
-* buffer delay behind the edge as from the sequencer's falling-edge flops.
+* The rising clk edge at 1 ns fires one pulse, on which tau is measured.
+* test_en rises at 3 ns and passes the sequencer's synchroniser on the
+* falling clk edges of 6 and 16 ns, hold rises at 26 ns and sel, which also
+* enables the counter, at 36 ns.
 vclk  clk_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {5n-tedge} 10n)
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 vdata data_src 0 {vdd}
 xbdat data_src 0 0 vdd vdd data sky130_fd_sc_hd__buf_4
-vhold hold_src 0 pwl(0 0 {thold+tedge} 0 {thold+2*tedge} {vdd})
-xbhld hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
-vsel  sel_src 0 pwl(0 0 {tsel+tedge} 0 {tsel+2*tedge} {vdd})
-xbsel sel_src 0 0 vdd vdd sel sky130_fd_sc_hd__buf_4
-
-* ------------------------------------------------------------------------------
-* Test logic inputs
-* ------------------------------------------------------------------------------
-
-vrstn rstn_src 0 pwl(0 0 2n 0 {2n+tedge} {vdd})
+vrstn rstn_src 0 pwl(0 0 0.3n 0 {0.3n+tedge} {vdd})
 xbrst rstn_src 0 0 vdd vdd rstn_in sky130_fd_sc_hd__buf_4
 vten  ten_src 0 pwl(0 0 3n 0 {3n+tedge} {vdd})
 xbten ten_src 0 0 vdd vdd test_en_in sky130_fd_sc_hd__buf_4
+xbsel sel_logic  0 0 vdd vdd sel  sky130_fd_sc_hd__buf_4
+xbhld hold_logic 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
 
 * tck arms 9 ns after sel and closes after 96 nominal ring periods. It then
 * runs at 3 ns, repeated to the end, to clock valid, which rises on the third
@@ -136,10 +128,10 @@ end
 * Output while held
 * ------------------------------------------------------------------------------
 
-* The pairs are held off from 6 ns, so the pulse of the 11 ns clk edge and
+* The pairs are held off from 26 ns, so the pulse of the 31 ns clk edge and
 * the ring itself must leave the output quiet.
 let output_diff = v(outp) - v(outn)
-meas tran held_pp pp output_diff from=10n to=$&tck_close
+meas tran held_pp pp output_diff from=30n to=$&tck_close
 let held_mv = 1e3*held_pp
 
 * ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ==============================================================================
-# rtl.mk              ringcount logic, smoke run and co-simulation
+# rtl.mk              test logic, smoke run and co-simulation
 # ==============================================================================
 
 # This fragment must not change the default goal of the Makefile that
@@ -12,12 +12,12 @@ VVP      ?= vvp
 NGSPICE  ?= ngspice
 
 RTL_BUILD    := build/rtl
-RTL_SOURCES  := rtl/ringcount.sv
+RTL_SOURCES  := rtl/ringcount.sv rtl/sequencer.sv rtl/test_logic.sv
 RTL_SMOKE_TB := tests/rtl/ringcount_smoke_tb.sv
-RTL_COSIM_SP := tests/cases/ringcount_cosim.sp
+RTL_COSIM_SP := tests/cases/test_logic_cosim.sp
 
-RTL_VVP       := $(RTL_BUILD)/ringcount.vvp
-RTL_MODEL_INC := $(RTL_BUILD)/ringcount_cosim_model.inc
+RTL_VVP       := $(RTL_BUILD)/test_logic.vvp
+RTL_MODEL_INC := $(RTL_BUILD)/test_logic_cosim_model.inc
 RTL_SMOKE_VVP := $(RTL_BUILD)/ringcount_smoke_tb.vvp
 
 .PHONY: rtl rtl-smoke rtl-cosim
@@ -34,7 +34,7 @@ rtl: $(RTL_VVP) $(RTL_MODEL_INC)
 $(RTL_VVP): $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	@rm -f $(RTL_MODEL_INC)
-	$(IVERILOG) -g2012 -Wall -s ringcount -o $@ $^
+	$(IVERILOG) -g2012 -Wall -s test_logic -o $@ $^
 
 # d_cosim opens sim_args relative to the run folder, so the model card
 # carries the absolute path of the compiled design.
@@ -42,7 +42,7 @@ $(RTL_MODEL_INC): $(RTL_VVP) $(RTL_MAKEFILE)
 	@mkdir -p $(@D)
 	@printf '%s\n' \
 	    '* written by make rtl' \
-	    '.model ringcount_logic d_cosim simulation="ivlng" delay=5p' \
+	    '.model test_logic_model d_cosim simulation="ivlng" delay=5p' \
 	    '+ sim_args=["$(abspath $(RTL_VVP))"]' > $@
 
 # ------------------------------------------------------------------------------
@@ -54,15 +54,15 @@ rtl-smoke: $(RTL_SMOKE_VVP)
 
 $(RTL_SMOKE_VVP): $(RTL_SOURCES) $(RTL_SMOKE_TB)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s ringcount_smoke_tb -o $@ $^
+	$(IVERILOG) -g2012 -Wall -s ringcount_smoke_tb -o $@ rtl/ringcount.sv $(RTL_SMOKE_TB)
 
 # The deck quits with a non-zero status when valid never rises or the
 # count is wrong, and it runs outside the source tree on purpose.
 rtl-cosim: rtl
 	@mkdir -p $(RTL_BUILD)/cosim
 	cd $(RTL_BUILD)/cosim && $(NGSPICE) -b $(abspath $(RTL_COSIM_SP)) \
-	    > ringcount_cosim.log 2>&1 || { cat ringcount_cosim.log; exit 1; }
+	    > test_logic_cosim.log 2>&1 || { cat test_logic_cosim.log; exit 1; }
 	@grep -E '^(count|valid_time_ns) = |Total analysis time' \
-	    $(RTL_BUILD)/cosim/ringcount_cosim.log
+	    $(RTL_BUILD)/cosim/test_logic_cosim.log
 
 .DEFAULT_GOAL := $(rtl_saved_goal)

@@ -1,6 +1,6 @@
-ringcount co-simulation with ideal sources
+test logic co-simulation with ideal sources
 * ==============================================================================
-* ringcount_cosim.sp     one 256-period window through d_cosim
+* test_logic_cosim.sp   one 256-period window through d_cosim
 * ==============================================================================
 
 .param vdd    = 1.8
@@ -11,7 +11,7 @@ ringcount co-simulation with ideal sources
 .param thalf  = 20n
 .csparam vdd  = {vdd}
 
-.include ../../benches/ringcount_cosim.inc
+.include ../../benches/test_logic_cosim.inc
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -19,7 +19,11 @@ ringcount co-simulation with ideal sources
 
 vring ring_tap 0 pulse(0 {vdd} 0 {tedge} {tedge} {tring/2 - tedge} {tring})
 vrstn rstn_in 0 pwl(0 0 10n 0 {10n + tedge} {vdd})
-vtest test_en_in 0 pwl(0 0 20n 0 {20n + tedge} {vdd})
+vtest test_en_in 0 pwl(0 0 12n 0 {12n + tedge} {vdd})
+
+* The sequencer sees test_en at the falling clk edges of 15 and 25 ns, raises
+* hold at 35 ns and sel, which enables the counter, at 45 ns.
+vclk  clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {5n - tedge} 10n)
 
 * Arm and close edges sit 0.8 ns after a ring crossing, then four 40 ns
 * periods clock valid out.
