@@ -46,14 +46,39 @@ crossings: all
 	$(PYTHON) tools/crossings.py
 
 # ------------------------------------------------------------------------------
-# Main job: the pulse at the typical corner
+# Python packages
 # ------------------------------------------------------------------------------
 
+PYTHON_STAMP := build/python-packages.stamp
+
+.PHONY: python-packages
+python-packages: $(PYTHON_STAMP)
+
+$(PYTHON_STAMP): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# ------------------------------------------------------------------------------
+# Main job: the pulse at the three corners
+# ------------------------------------------------------------------------------
+
+PULSE_CORNERS := tt ss_cold ff_hot
+
 .PHONY: pulse
-pulse: all
-	signoff sim $(CONFIG) pulse --corner tt --samples 0 --out build/pulse
-	$(PYTHON) tools/plot_pulse.py build/pulse/spec/pulse/tt/pulse.dat doc/pulse_tt.png \
-	    "pulse bench, tt, extracted core (make pulse)"
+pulse: all $(PYTHON_STAMP)
+	@rm -rf build/pulse
+	@pids=""; for corner in $(PULSE_CORNERS); do \
+	    signoff sim $(CONFIG) pulse --corner $$corner --samples 0 \
+	        --out build/pulse/$$corner > build/pulse-$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(PULSE_CORNERS); do head -n 1 build/pulse-$$corner.log; done; \
+	exit $$status
+	$(PYTHON) tools/plot_pulse.py doc/pulse.png \
+	    "pulse bench, extracted core (make pulse)" \
+	    $(foreach corner,$(PULSE_CORNERS),$(corner)=build/pulse/$(corner)/spec/pulse/$(corner)/pulse.dat)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -64,7 +89,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test unit signoff
 test: unit rtl-smoke signoff
 
-unit:
+unit: $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Each configuration leaves its log in build/; only PASS or OPEN lets make go on.
@@ -83,5 +108,5 @@ signoff: all
 # ------------------------------------------------------------------------------
 
 .PHONY: curves
-curves: all
-	$(PYTHON) tools/tau_sweep.py doc/tau_vctrl.png doc/tau_vctrl.csv
+curves: all $(PYTHON_STAMP)
+	$(PYTHON) tools/curves.py --jobs 2
