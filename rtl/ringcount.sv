@@ -14,106 +14,135 @@ module ringcount (
     output logic        saturated
 );
 
+    // At the ring rate only flop-to-flop paths and single inverting gates
+    // fit the slow corner. Only the divider runs there. tck is sampled in
+    // the four quarter-rate phases that the divider's two outputs give on
+    // their two edges, and every decision is taken once per four ring
+    // periods from the four samples.
+
     // -------------------------------------------------------------------------
-    // Resets
+    // Clear and divide by four
     // -------------------------------------------------------------------------
 
-    // test_en clears both domains asynchronously, because ring_clk can stop
-    // as soon as the delay line is no longer closed into a ring.
+    // test_en clears every register asynchronously, because ring_clk can stop
+    // as soon as the delay line is no longer closed into a ring. The divider
+    // is released through its data input, one synchroniser later, so the
+    // release of clear_n itself changes no register at any ring_clk edge.
+    // The quarter-rate registers have no clock until then.
     logic       clear_n;
-    logic [1:0] ring_clear_sync;
-    logic       ring_clear_n;
+    logic [1:0] release_sync;
+    logic [1:0] divider;
 
     assign clear_n = rst_n & test_en;
 
     always_ff @(posedge ring_clk or negedge clear_n)
-        if (!clear_n) ring_clear_sync <= 2'b00;
-        else           ring_clear_sync <= {ring_clear_sync[0], 1'b1};
+        if (!clear_n) release_sync <= 2'b00;
+        else          release_sync <= {release_sync[0], 1'b1};
 
-    assign ring_clear_n = ring_clear_sync[1];
+    // Johnson counter: divider[0] rises one ring period after the release,
+    // divider[1] one period later, and they fall in the same order, so the
+    // four edges fall on four consecutive ring periods.
+    always_ff @(posedge ring_clk or negedge clear_n)
+        if (!clear_n) divider <= 2'b00;
+        else          divider <= {divider[0], ~divider[1] & release_sync[1]};
 
     // -------------------------------------------------------------------------
-    // ring_clk domain
+    // tck samples, one synchroniser for each phase
     // -------------------------------------------------------------------------
 
-    logic [1:0] divider;
-    logic [1:0] divider_next;
-    logic [1:0] tck_sync;
-    logic       tck_last;
-    logic       tck_rise;
-    logic       armed;
-    logic       closed;
-    logic [1:0] phase_arm;
-    logic [1:0] phase_close;
-    logic       gate;
-    logic       done;
+    // Preset to 1, so a test started while tck is high waits for a real
+    // low-to-high transition.
+    logic [1:0] sample_a;   // divider[0] rising
+    logic [1:0] sample_b;   // divider[1] rising
+    logic [1:0] sample_c;   // divider[0] falling
+    logic [1:0] sample_d;   // divider[1] falling
 
-    assign divider_next = divider + 2'd1;
-    assign tck_rise     = tck_sync[1] & ~tck_last;
+    always_ff @(posedge divider[0] or negedge clear_n)
+        if (!clear_n) sample_a <= 2'b11;
+        else          sample_a <= {sample_a[0], tck};
 
-    // divide by four
-    always_ff @(posedge ring_clk or negedge ring_clear_n)
-        if (!ring_clear_n) divider <= 2'd0;
-        else             divider <= divider_next;
+    always_ff @(posedge divider[1] or negedge clear_n)
+        if (!clear_n) sample_b <= 2'b11;
+        else          sample_b <= {sample_b[0], tck};
 
-    // The tck synchroniser and edge register preset to 1, so a test started
-    // while tck is high waits for a real low-to-high transition to arm.
-    always_ff @(posedge ring_clk or negedge ring_clear_n)
-        if (!ring_clear_n) begin
-            tck_sync <= 2'b11;
-            tck_last <= 1'b1;
+    always_ff @(negedge divider[0] or negedge clear_n)
+        if (!clear_n) sample_c <= 2'b11;
+        else          sample_c <= {sample_c[0], tck};
+
+    always_ff @(negedge divider[1] or negedge clear_n)
+        if (!clear_n) sample_d <= 2'b11;
+        else          sample_d <= {sample_d[0], tck};
+
+    // -------------------------------------------------------------------------
+    // Window logic, divider[1] rising
+    // -------------------------------------------------------------------------
+
+    // At a rising edge of divider[1], the second stages hold four samples
+    // taken on consecutive ring periods, oldest first b, c, d, a. window[3]
+    // is the oldest and position 0.
+    logic [3:0]  window;
+    logic        last_sample;
+    logic [3:0]  history;
+    logic [3:0]  rises;
+    logic        rise;
+    logic [1:0]  position;
+    logic        armed;
+    logic        closed;
+    logic [1:0]  phase_arm;
+    logic [1:0]  phase_close;
+    logic [14:0] quarters;
+
+    always_ff @(posedge divider[1] or negedge clear_n)
+        if (!clear_n) begin
+            window      <= 4'b1111;
+            last_sample <= 1'b1;
         end else begin
-            tck_sync <= {tck_sync[0], tck};
-            tck_last <= tck_sync[1];
+            window      <= {sample_b[1], sample_c[1], sample_d[1], sample_a[1]};
+            last_sample <= window[0];
         end
 
-    // arm, close and phase capture
-    always_ff @(posedge ring_clk or negedge ring_clear_n)
-        if (!ring_clear_n) begin
+    // A window is at least 64 ring periods long, so four ring periods hold
+    // at most one rising tck edge that counts.
+    assign history = {last_sample, window[3:1]};
+    assign rises   = window & ~history;
+    assign rise    = |rises;
+
+    always_comb
+        casez (rises)
+            4'b1???: position = 2'd0;
+            4'b01??: position = 2'd1;
+            4'b001?: position = 2'd2;
+            default: position = 2'd3;
+        endcase
+
+    // The first rise arms and the next closes. Each window seen while armed
+    // and not yet closed adds four ring periods.
+    always_ff @(posedge divider[1] or negedge clear_n)
+        if (!clear_n) begin
             armed       <= 1'b0;
             closed      <= 1'b0;
             phase_arm   <= 2'd0;
             phase_close <= 2'd0;
-        end else if (tck_rise && !armed) begin
-            armed     <= 1'b1;
-            phase_arm <= divider_next;
-        end else if (tck_rise && !closed) begin
-            closed      <= 1'b1;
-            phase_close <= divider_next;
+            quarters    <= '0;
+        end else begin
+            if (armed && !closed && ~&quarters)
+                quarters <= quarters + 15'd1;
+            if (rise && !armed) begin
+                armed     <= 1'b1;
+                phase_arm <= position;
+            end else if (rise && !closed) begin
+                closed      <= 1'b1;
+                phase_close <= position;
+            end
         end
-
-    // The gate for the quarter-rate counter only moves on the edge where
-    // divider wraps to 0, two ring periods away from every rising edge of
-    // divider[1], which gives the crossing setup and hold margin both ways.
-    always_ff @(posedge ring_clk or negedge ring_clear_n)
-        if (!ring_clear_n) begin
-            gate <= 1'b0;
-            done <= 1'b0;
-        end else if (divider == 2'd3) begin
-            gate <= armed & ~closed;
-            done <= closed;
-        end
-
-    // -------------------------------------------------------------------------
-    // Quarter-rate counter
-    // -------------------------------------------------------------------------
-
-    logic        quarter_clk;
-    logic [14:0] quarters;
-
-    assign quarter_clk = divider[1];
-
-    always_ff @(posedge quarter_clk or negedge ring_clear_n)
-        if (!ring_clear_n)           quarters <= '0;
-        else if (gate && ~&quarters) quarters <= quarters + 15'd1;
 
     // -------------------------------------------------------------------------
     // Result
     // -------------------------------------------------------------------------
 
-    // Four ring periods per counted quarter_clk edge plus the phase
-    // difference. The difference can be negative, and 17-bit modular
-    // arithmetic still gives the exact total, which is always positive.
+    // Four ring periods per snapshot plus the difference of the positions.
+    // The difference can be negative, and 17-bit modular arithmetic still
+    // gives the exact total, which is always positive.
     logic [16:0] total;
     logic        overflow;
 
@@ -124,12 +153,13 @@ module ringcount (
     // tck domain
     // -------------------------------------------------------------------------
 
-    // The result registers are static once done is set, so only done needs
-    // a synchroniser and the 16-bit capture is a false path. The release of
-    // clear_n needs no synchroniser here because done is still low then and
-    // every register below already holds the value it would load.
-    // valid rises on the third tck edge after done, which is set at most
-    // seven ring periods after the closing tck edge.
+    // The result registers are static once closed is set, so only closed
+    // needs a synchroniser and the 16-bit capture is a false path. The
+    // release of clear_n needs no synchroniser here because closed is still
+    // low then and every register below already holds the value it would
+    // load. closed is set nine to twelve ring periods after the rising
+    // ring_clk edge that first samples the closing tck edge, and valid rises
+    // on the third tck edge after that.
     logic [1:0] done_sync;
 
     always_ff @(posedge tck or negedge clear_n)
@@ -139,7 +169,7 @@ module ringcount (
             count     <= 16'd0;
             saturated <= 1'b0;
         end else begin
-            done_sync <= {done_sync[0], done};
+            done_sync <= {done_sync[0], closed};
             valid     <= done_sync[1];
             if (done_sync[1] && !valid) begin
                 count     <= overflow ? 16'hffff : total[15:0];

@@ -69,11 +69,12 @@ module test_logic_reference (
     // that sees the closing edge (included). The count saturates at 65535
     // and raises saturated from 65536 periods on.
     //
-    // done reaches the tck domain through two flops, and is set at most
-    // seven rising ring_clk edges after the closing tck edge. valid, count
-    // and saturated are therefore loaded by the third rising tck edge after
-    // the close, or by the fourth when the first of them comes within seven
-    // ring edges of the close. They hold until the enable falls.
+    // The close is set at one of the ninth to twelfth rising ring_clk edges
+    // after the one that sees the closing tck edge, and reaches the tck
+    // domain through two flops. valid, count and saturated are therefore
+    // loaded by the third rising tck edge that comes twelve ring edges or
+    // more after the close, and not before the third that comes nine or
+    // more after it. They hold until the enable falls.
 
     int  release_edges;
     int  sample_index;
@@ -83,8 +84,8 @@ module test_logic_reference (
     int  arm_index;
     int  window_periods;
     int  edges_after_close;
-    int  tck_rises_after_close;
-    bit  done_in_time;
+    int  done_maybe_rises;
+    int  done_sure_rises;
 
     // Stimulus that puts two related edges in one time step leaves the
     // outcome to the simulator's event order, so it is counted here and
@@ -111,8 +112,8 @@ module test_logic_reference (
         arm_index             = 0;
         window_periods        = 0;
         edges_after_close     = 0;
-        tck_rises_after_close = 0;
-        done_in_time          = 1'b0;
+        done_maybe_rises      = 0;
+        done_sure_rises       = 0;
         valid                 = 1'b0;
         valid_either          = 1'b0;
         result_count          = 16'd0;
@@ -179,15 +180,14 @@ module test_logic_reference (
     // result in the tck domain
     always @(posedge tck)
         if (enabled === 1'b1 && closed && !valid) begin
-            tck_rises_after_close++;
-            if (tck_rises_after_close == 1) done_in_time = (edges_after_close >= 7);
+            if (edges_after_close >= 10) done_maybe_rises++;
+            if (edges_after_close >= 13) done_sure_rises++;
 
-            if (tck_rises_after_close == 3) begin
-                valid        = done_in_time;
-                valid_either = !done_in_time;
-            end else if (tck_rises_after_close == 4) begin
+            if (done_sure_rises == 3) begin
                 valid        = 1'b1;
                 valid_either = 1'b0;
+            end else if (done_maybe_rises >= 3) begin
+                valid_either = 1'b1;
             end
         end
 
