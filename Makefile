@@ -18,6 +18,7 @@ include mk/rtl.mk
 -include mk/layout.mk
 -include mk/logic.mk
 -include mk/flow.mk
+-include mk/model.mk
 
 # ------------------------------------------------------------------------------
 # Leaf cells
