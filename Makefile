@@ -105,6 +105,16 @@ signoff: all
 	done
 
 # ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# The tables come from the last sign-off run, which RUN names in the text
+.PHONY: datasheet
+datasheet: $(PYTHON_STAMP)
+	@test -n "$(RUN)" || { echo "name the sign-off run: make datasheet RUN='...'"; exit 1; }
+	$(PYTHON) tools/datasheet_figures.py --run "$(RUN)"
+
+# ------------------------------------------------------------------------------
 # Datasheet curves
 # ------------------------------------------------------------------------------
 

@@ -426,8 +426,17 @@ clean clone of commit 9ea98ff, it took 1200 s and 135 minutes of CPU, with
 the same figures. Half of that CPU time plus the longest run gives
 78 minutes for a machine with 2 cores.
 
+With the sequencer in every bench, the exit bench, the model bench, the flow
+and the third planted fault, the run of .ci/run on a clean clone of commit
+3fd43a5 took 1467 s on 8 cores with nothing else running, and its child
+processes used 176.5 minutes of CPU. The ringtest runs took 483 to 608 s of
+analysis each, the model bench 103 to 131 s a corner besides its own pulse
+run of 81 to 90 s, and the flow 127 s. Half the CPU time plus the longest run
+gives 98 minutes for a machine with 2 cores, within the 100-minute budget but
+with little margin.
+
 31. Operating point of the delay cell bench at ff, -40 °C
-========================================================
+=========================================================
 
 At ff, -40 °C and 1.98 V the delay cell bench's operating point fails for
 vctrl of 0.80 V and above (gmin and source stepping both fail), and the
@@ -437,4 +446,78 @@ corner's vctrl and one at vctrl = vdd, and the inner nodes of the disabled
 stage-0 copies are held only by the 1 Tohm shunts. So the figures of the
 delay cell bench at ff_cold_high are missing from the crossings, and the
 curve of τ against vctrl (make curves) could not be redrawn for the rebuilt
-line, so the first cut's curve was removed. The cause is not found yet.
+line, so the first cut's curve was removed. The cause is not found yet. The
+curve is now drawn at the three locked corners, with ff_hot for the fast end
+(make curves).
+
+32. Test mode sequencer in the benches
+======================================
+
+The benches drove sel and hold from sources in the sequencer's order until
+the sequencer was built. Every bench now runs the test logic through d_cosim
+with Icarus, and sel and hold reach the circuit through the PDK's
+sky130_fd_sc_hd__buf_4, as the pulse benches' clk and data do. The nominal
+figures at tt moved by less than the step setting's error (pulse widths within
+0.25 ps, vpp_10mhz from 0.570 to 0.579 V). The 30 mismatch samples of the
+combiner bench at ss_cold gave other widths with the sequencer and its buffers
+in the netlist (pulse_width_0 to 5 between 104.4 and 135.9 ps), and
+pulse_width_4 with mismatch is now met at 128.4 ps, within 0.1 ps of its
+limit. The pending list was brought in line after a CI run failed on the row
+that no longer failed.
+
+33. Leaving test mode
+=====================
+
+The exit bench leaves test mode once with clk high and once with clk low and
+counts the lobes before the next rising clk edge. With the sequencer's order
+(sel falls at a falling clk edge and hold one falling edge later) no lobe
+passes 10 % of the peak at any corner. The largest stray excursion is 2.2 %
+of the peak at ss_cold and 3.9 % at ff_hot, from the line's last edges while
+the pairs are still held. The first pulse after the exit has all six lobes.
+
+34. Ring count at the slow corner
+=================================
+
+The first ring count ran its divider, the tck synchroniser, the arming and
+closing logic and the phase capture on ring_clk. Through the stock flow, with
+ring_clk at 1.4 ns, the slow Liberty (ss, -40 °C, 1.60 V) and a 5 % derate, its
+setup slack was -0.878 ns. At that corner a flip-flop alone takes about
+1.08 ns of the period (clock to output and setup), so only an inverter or a
+single inverting gate fits between two registers at the ring rate, and an
+enable multiplexer does not. A second cut kept four samples of tck in a shift
+register on ring_clk and copied them once every four periods into registers
+on the divided clock. Its setup slack was -0.08 ns, and its hold slack
+-0.33 ns, since at the slow corner the divided clock arrives about 1.6 ns late
+(the divider's clock to output and its buffer), past the next ring_clk edge
+that moves the samples.
+
+In the design now, ring_clk clocks only a two-bit Johnson divider and its
+release synchroniser. tck is sampled by four two-register synchronisers on
+the rising and falling edges of both divider outputs, which fall on four
+consecutive ring periods, and all decisions are taken once every four ring
+periods from the four samples. The divider is cleared with every other
+register and released through its data input, since the removal time of the
+reset flip-flop (0.78 ns at the slow corner) exceeds the synchroniser's clock
+to output. That input takes a nor2b gate, which needs 1.5 ns. ring_clk is
+therefore constrained at 1.5 ns, the limit of the flow_period row, still
+shorter than the 1.55 to 1.57 ns that the trimmed ring gives at every corner.
+The flow then gives 0.087 ns of setup slack at the slow corner, 0.165 ns of
+hold slack at the fast corner and no routing violation (make flow on the
+committed design). The close now reaches the tck domain 9 to 12 ring periods
+after the sampling edge, against 7 before, and the ringtest bench at tt still
+counts 95 periods (delay error 0.22 %).
+
+35. Model of the pulse
+======================
+
+In the first cut of the model, the lobe edges were read at 10 and 90 % of the
+lobe current. The current creeps over its last tenth, so at ff_hot the edges
+read as 80 ps ramps and the model's spectral peak sat 0.6 to 1.1 % below the
+transistors'. Reading the ramps at 20 and 80 % brought the error to 0.3 to
+0.45 %. Mismatch was first spread over the pulses like jitter, which is wrong
+for one chip. Five seeded samples of the combiner and lobe cells are now run,
+and the highest rate is the lowest over the nominal chip and those samples.
+The output pole deck reads 855 to 909 fF on each output node of the
+extracted core between 3.1 and 4.9 GHz, with lobe 2 conducting, against the
+0.6 pF of the budget in the architecture (section 3). No row judges it, and
+the swing still meets its row.

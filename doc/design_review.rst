@@ -84,24 +84,25 @@ The table lists every finding in the order it was raised.
      - serious
      - test_en clears the divider, synchronisers and counter. The first tck
        edge only arms.
-     - Smoke bench of the logic (make rtl-smoke) and the ringtest bench,
-       which reads the first valid count. The self-checking logic bench is
-       not built yet.
+     - Self-checking logic bench (row logic_bench) with test_en raised at
+       several tck phases, clk running and stopped; smoke bench of the logic
+       and the ringtest bench, which reads the first valid count.
    * - DR10
      - A count of 16 at 64 ring periods moves by one with tck phase, and a
        slow tck saturates 16 bits silently.
      - serious
-     - Single ring periods are counted from the divider's phase at both edges,
-       with a saturated flag.
-     - Smoke bench of the logic: windows of 64, 256 to 259 at four phases,
-       65535 and 65536 periods.
+     - Single ring periods are counted from tck samples in the divider's
+       four phases, with a saturated flag.
+     - Logic bench and smoke bench: windows of 64, 256 to 259 at four phases,
+       65535 and 65536 periods, tck high and low at the start.
    * - DR11
      - Leaving test mode with an edge in the line or clk high launches lobes
        that no clk edge asked for.
      - moderate
      - The select of stage 0 returns at a falling clk edge and dp and dn one
        edge later.
-     - Not built yet. Listed in the pending list.
+     - Exit bench, rows test_mode_exit_clk_high and _low (no stray lobe at
+       any corner) and pulse_after_exit_clk_high and _low.
    * - DR12
      - Three or four ring windows with every combiner switching take 14 to
        43 min a corner.
@@ -255,6 +256,6 @@ The revised plan was read again against the first cut's measured figures.
      - Leaving test mode in order needs state clocked by clk.
      - moderate
      - A sequencer in the test logic, clocked by the falling clk edge,
-       drives sel and hold. Until it exists the benches drive sel and hold
-       through the PDK's buffer in its order.
-     - Not built yet. Listed in the pending list with the logic bench.
+       drives sel and hold. Every bench runs it through d_cosim.
+     - Logic bench cases entering and leaving test mode (row logic_bench),
+       reset test (row logic_reset) and the exit bench.

@@ -1,0 +1,376 @@
+==========================================
+portside-pulse IR-UWB BPSK pulse generator
+==========================================
+
+1. Description
+==============
+
+portside-pulse is an inductorless impulse-radio UWB pulse generator on SKY130
+for the transmitter of a low-rate 802.15.4a ranging radio. Each rising edge of
+clk gives one BPSK pulse of six alternating lobes, centred near 4 GHz in the
+3.1 to 4.9 GHz band, into a 100 ohm differential antenna load. The data bit
+sets the polarity of the pulse, and the -1 pulse is the mirror of the +1
+pulse. No inductor is used, and the output draws current only while a pulse is
+formed.
+
+The pulse is synthesised by pulse combination. A voltage-controlled delay line
+makes seven falling edges spaced by one stage delay τ = 119 ps. Seven edge
+combiners built from the two-transistor A·B̄ and Ā+B gates turn each pair of
+adjacent taps into a pulse of width τ, and six of these pulses switch the
+tails of six differential pairs. The tail currents set the lobe weights (0.5,
+0.85, 1, 1, 0.85 and 0.5 of 8 mA), and the odd pairs are cross-connected, so
+the lobes alternate in sign. The data driver steers every pair to one side, so
+the data bit selects the polarity of the whole pulse.
+
+In production test mode the delay line closes into a ring of 13 matched
+half-stages, whose period is 13 τ, and the test logic counts the ring periods
+in a window set by the tester clock tck. The stage delay follows as
+τ = T_window / (13 · count).
+
+The blocks are connected as follows.
+
+.. code-block:: text
+
+    clk ──►┌─────────┐ e0  ┌─────┐ e1        e5 ┌─────┐ e6 ─────────►┌─────┐ e7
+           │ stage 0 ├──┬─►│ dc1 ├──┬─ ··· ──┬─►│ dc6 ├──┬─►         │ dc7 ├──┬──► ring_tap
+    sel ──►└─────────┘  │  └─────┘  │        │  └─────┘  │           └─────┘  │
+           ▲ e6 (ring)  │ tap       │ tap    │ tap       │ tap                │ tap
+           └────────────┼───────────┼────────┼───────────┘                    │
+                        t0          t1       t5          t6                   t7
+                    comb0(t0,t1) comb1(t1,t2) ... comb5(t5,t6)   comb6(t6,t7) dummy
+                        │ p0         │ p1        │ p5
+    iref ─► weight_bias ─► vbias ─► lobe0 ... lobe5 (tail switch, mirror, steered pair)
+    data, hold ─► data_driver ─► dp, dn ─► pair gates, odd lobes cross-connected
+                        outp, outn ◄── out_load (2 x 150 ohm poly to vdd), 100 ohm antenna
+
+    test_en, clk ─► sequencer ─► sel, hold
+    ring_tap, tck ─► ringcount ─► count[15:0], valid, saturated
+
+2. Pins
+=======
+
+The analog block has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - clk
+     - input
+     - One pulse for each rising edge, 10 Mpulse/s nominal
+   * - data
+     - input
+     - 1 gives the +1 pulse and 0 the -1 pulse. Stable from 1 ns before to
+       2 ns after the rising clk edge, and changed at the falling clk edge
+   * - vctrl
+     - input
+     - Delay control, one setting for each corner (section 3)
+   * - iref
+     - input
+     - Bias reference, 50 µA drawn from vdd
+   * - sel
+     - input
+     - From the sequencer. 1 closes the delay line into a ring
+   * - hold
+     - input
+     - From the sequencer. 1 holds both pair gates low
+   * - outp, outn
+     - output
+     - Differential output into 100 ohm, each node loaded by 0.2 pF
+   * - ring_tap
+     - output
+     - Ring signal for the test logic
+
+The test logic (rtl/test_logic.sv) has the following ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - The pulse clock, also the clock of the sequencer (falling edge)
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - test_en
+     - input
+     - 1 requests production test mode, asynchronous to every clock
+   * - ring_clk
+     - input
+     - From ring_tap
+   * - tck
+     - input
+     - Tester clock, which sets the counting window
+   * - sel, hold
+     - output
+     - To the analog block
+   * - count[15:0]
+     - output
+     - Ring periods in the last window, in the tck domain
+   * - valid
+     - output
+     - 1 once count holds the result of the window
+   * - saturated
+     - output
+     - 1 when the window held more than 65535 ring periods
+
+3. Operating conditions
+=======================
+
+The block is specified over the following conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - °C
+   * - Bias reference iref
+     -
+     - 50
+     -
+     - µA
+   * - Pulse rate
+     -
+     - 10
+     - 50
+     - Mpulse/s
+   * - Antenna load, differential
+     -
+     - 100
+     -
+     - ohm
+   * - Pad capacitance, each output
+     -
+     - 0.2
+     -
+     - pF
+
+The sign-off corners and the delay control for each are given in the next
+table. The settings were found by ``make vctrl`` for a spectral peak of
+3993.6 MHz on the extracted core, and are held in benches/vctrl.inc. No other
+trim is applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (°C)
+     - Passives
+     - vctrl (V)
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+     - 0.8606
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+     - 1.1022
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+     - 0.7854
+
+4. Characteristics
+==================
+
+The characteristics are judged by ``signoff run signoff/pulsegen.toml`` at the
+three corners of section 3, with 30 mismatch samples where matching matters.
+The pulse, energy, ring and exit figures come from the whole circuit with the
+core (combiners, lobe cells and load resistors) extracted from its drawn
+layout, and the delay line, bias and data driver as schematics with
+estimated wire loads. Block figures come from the block benches, which load
+each block with its next stage. The Source column says which netlist or tool
+made each figure.
+
+.. include:: datasheet_figures.rst
+
+5. Production test mode
+=======================
+
+Test mode is entered by raising test_en. The sequencer synchronises test_en
+to the falling edge of clk in two registers. At the next falling edge it
+raises hold, which holds both pair gates low, and one falling edge later it
+raises sel, which makes stage 0 take e6 in place of clk, so the line rings.
+Leaving test mode runs the same steps in reverse: sel falls at a falling clk
+edge, and hold one falling edge later, so any edge still in the line passes
+while the pairs are off. clk must therefore keep running for four falling
+edges after test_en changes. The combiners keep switching in test mode, so
+the line carries the same loads as in pulse mode while no output current
+flows.
+
+ringcount is enabled by sel, so it stays cleared until the ring runs. It
+divides ring_clk by four and synchronises tck into the ring domain. The first
+rising tck edge arms the count and the next closes it. The count is four times
+the number of divided periods plus the difference of the divider's phase at
+the two edges, so one count is one ring period. valid rises on the third
+rising tck edge after the count is complete, at most seven ring periods after
+the closing edge, and count and saturated are then static. The window must
+hold at least 64 ring periods (about 100 ns at τ = 119 ps), which keeps the
+quantisation under 1.6 %.
+
+The registers of the test logic are listed below. All are cleared by rst_n,
+and those of ringcount also while sel is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Register
+     - Clock
+     - Function
+   * - request_sync[1:0]
+     - clk, falling
+     - Synchroniser of test_en
+   * - hold, sel
+     - clk, falling
+     - Entry and exit order of test mode
+   * - ring_clear_sync[1:0]
+     - ring_clk
+     - Release of the ring domain's clear
+   * - divider[1:0]
+     - ring_clk
+     - Division by four; divider[1] clocks the quarter counter
+   * - tck_sync[1:0], tck_last
+     - ring_clk
+     - Synchroniser and edge detector of tck, preset high
+   * - armed, closed
+     - ring_clk
+     - Window state
+   * - phase_arm, phase_close
+     - ring_clk
+     - Divider phase at the arming and closing tck edges
+   * - gate, done
+     - ring_clk
+     - Enable of the quarter counter, end of the window
+   * - quarters[14:0]
+     - divider[1]
+     - Quarter-rate count, saturating
+   * - done_sync[1:0], valid
+     - tck
+     - Synchroniser of done, result flag
+   * - count[15:0], saturated
+     - tck
+     - Result, loaded once when valid rises
+
+The test logic is placed and routed by the stock OpenROAD flow for sky130hd
+(``make flow``) with ring_clk constrained at 1.5 ns, shorter than the
+1.55 to 1.57 ns of the trimmed ring at every corner, clk and tck at 10 ns,
+and a 5 % derate. It is timed at the slow (ss, -40 °C, 1.60 V) and fast
+(ff, -40 °C, 1.95 V) Liberty corners, each alone. Its figures are the
+flow_* rows of section 4.
+
+tck must run slower than four ring periods while a window is open, and a
+window holds at least 64 ring periods. clk must keep running for four falling
+edges after test_en changes.
+
+6. Behavioural model
+====================
+
+The Python model (model/) builds the pulse from figures that its own block
+runs give at each corner: the stage delay and pulse widths from the combiner
+bench, the lobe currents and their edges from the lobe cells, the output
+node's resistance and capacitance from a small-signal run of the extracted
+core, the mismatch of widths and starts from five seeded samples, and the
+jitter from a .noise run of the delay cell (an estimate, since ngspice has no
+periodic noise analysis). Each lobe is a trapezoid of current into the
+output pole. The spectrum of the pulse gives the spectral peak, which the
+model bench compares with its own run of the transistor pulse bench (row
+model_fpeak, at most 3 %).
+
+For random BPSK at a pulse rate R, Bennett's formula gives the power spectral
+density of the pulse train as a continuous part ``R·(E|P|² − |E P|²)`` and
+lines ``R²·|E P(kR)|²`` at multiples of R, where P is the spectrum of one pulse and the
+expectations run over the data and the jitter. The highest rate that keeps
+every 1 MHz bin under -41.3 dBm/MHz into the 100 ohm load is reported, not
+bound, as the lowest over the nominal chip and the five samples.
+
+.. include:: datasheet_model.rst
+
+7. Plots
+========
+
+The pulse and its energy spectrum at the three corners, from the pulse bench
+on the extracted core, are shown below (``make pulse``, tools/plot_pulse.py).
+
+.. image:: pulse.png
+
+The stage delay against vctrl, from the delay cell bench at the three corners
+(``make curves``, tools/curves.py), is shown below. The fast corner's curve
+is taken at ff_hot, since the bench's operating point fails at ff, -40 °C and
+1.98 V (design notes, section 31).
+
+.. image:: tau_vctrl.png
+
+The ring count against the pulse-mode stage delay at tt, from the ringtest
+bench with the window of 148.5 ns (``make curves``), is shown below with the
+count that the window gives for a ring period of 13 τ.
+
+.. image:: ring_count.png
+
+The drawn core (``make layout-png``, tools/plot_layout.py) is shown below.
+
+.. image:: core_layout.png
+
+8. Limitations
+==============
+
+The following rows of the design are not met and stand in the pending list
+of the sign-off with their reasons and recorded attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - Best figure and reason
+   * - stage_unstarved
+     - 112.6 ps at ss_cold against 95 ps. τ = 119 ps is still reached at
+       every locked corner.
+   * - tap_edge
+     - Tap rise 37.9 ps at ss_cold on the extracted core against 30 ps,
+       from the drawn tap wiring.
+   * - pulse_width_0 to 3 and 5 with mismatch
+     - 3 to 7 of 30 samples at ss_cold outside 109.5 to 128.5 ps (104.4 to
+       135.9 ps), since one tap moving in time widens one pulse and narrows
+       the next.
+   * - pulse_gap_4 with mismatch
+     - One of 30 samples at ss_cold overlaps by 10.12 ps against 10 ps.
+
+At the crossing corners outside the locked set (Crossings, section 3), the tap
+fall reaches 35.6 ps and the dp and dn edges part by up to 7.4 ps, and the
+delay cell bench does not converge at ff, -40 °C, 1.98 V. The drawn dp and dn
+lines couple unequally into outp and outn, so each data edge at the falling
+clk edge puts a glitch of about 21 mV on the output, which makes most of the
+5 to 9 % nominal sum of the +1 and -1 pulses.

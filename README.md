@@ -34,64 +34,84 @@ hold keeps both pair gates low, so no output current flows in test mode.
  iref ─► weight_bias ─► vbias ─► lobe0 ... lobe5 (tail switch, mirror, data-steered pair)
  data, hold ─► data_driver ─► dp, dn ─► pair gates, odd lobes cross-connected
                      outp, outn ◄── out_load (2 x 150 ohm poly to vdd), 100 ohm antenna
+
+ test_en, clk ─► sequencer ─► sel, hold         (rtl/sequencer.sv)
+ ring_tap, tck ─► ringcount ─► count[15:0], valid, saturated   (rtl/ringcount.sv)
 ```
+
+The sequencer, clocked by the falling clk edge, raises hold and then sel on
+entering test mode, and drops sel and then hold on leaving it, so no edge left
+in the line reaches the output. ringcount samples tck in the four phases of a
+divide-by-four Johnson counter, so one count is one ring period, and
+τ = T_window / (13 · count). The datasheet gives the pins,
+the operating conditions, the characteristics at each corner and the test
+mode.
 
 ## 2. Results
 
 The table gives every figure at its worst corner over tt (1.80 V, 27 °C),
 ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C), each with the delay
 control that `make vctrl` found there. The figures were printed by
-`signoff run signoff/pulsegen.toml` in the run of .ci/run on a clean clone
-of commit 750d9d5 on 2026-12-22, and identically by the same command on the
-tree committed as a4dea8b. Pulse, energy and ring figures are from the whole
-circuit with the core extracted from its drawn layout (combiners, lobe cells
-and load resistors) and the delay line, bias and data driver as schematics
-with estimated wire loads. Open rows and their reasons are in signoff/pending.
+`signoff run signoff/pulsegen.toml` in the run of .ci/run on a clean clone of
+commit 3fd43a5 on 2026-12-22. Pulse, energy, ring and exit figures are from
+the whole circuit with the core extracted from its drawn layout (combiners,
+lobe cells and load resistors) and the delay line, bias and data driver as
+schematics with estimated wire loads. The datasheet gives every row at every
+corner. Open rows and their reasons are in signoff/pending.
 
 | Figure | Worst value | Limit | Row | Source |
 |---|---|---|---|---|
-| Lobes, alternating and inverting with data | 6 at every corner and in all 90 mismatch samples | exactly 6 | function_tt, function, met | extracted |
-| Differential output vpp_diff | 0.552 V (ff_hot) | at least 0.4 V | vpp, met | extracted |
-| Differential output, stretch | 0.552 V (ff_hot) | at least 0.6 V | vpp_stretch, printed only | extracted |
-| Spectral peak fpeak_ghz | 3.994 to 3.995 GHz | 3.7 to 4.3 GHz | fpeak, met | extracted |
-| Bandwidth at -10 dB bw10_mhz | 2329 MHz (ss_cold) | at least 500 MHz | bw10, met | extracted |
-| Energy within 3.1 to 4.9 GHz inband_pct | 86.7 % (ff_hot) | at least 70 % | inband, met | extracted |
-| Sum of +1 and -1 pulses sum_pct, 30 mismatch samples a corner | 8.62 % (ff_hot, sample 17) | at most 10 % | bpsk_sum, met | extracted |
-| Energy per pulse at 10 Mpulse/s pulse_pj | 37.4 pJ (tt) | at most 40 pJ | energy, met | extracted |
-| Ring count against pulse-mode delay delay_error_pct | 0.99 % (ff_hot) | at most 5 % | ring_delay, met | extracted |
-| Spectral peak of the model against the transistors | not built | within 3 % | model_fpeak, open | |
-| Logic bench, reset test and stock flow | not built | | logic_*, flow_*, open | |
+| Lobes, alternating and inverting with data | 6 at every corner and in all 90 mismatch samples | exactly 6 | function_tt, function, met | extracted core |
+| Differential output vpp_diff | 0.552 V (ff_hot) | at least 0.4 V | vpp, met | extracted core |
+| Differential output, stretch | 0.552 V (ff_hot) | at least 0.6 V | vpp_stretch, printed only | extracted core |
+| Spectral peak fpeak_ghz | 3.994 to 3.995 GHz | 3.7 to 4.3 GHz | fpeak, met | extracted core |
+| Bandwidth at -10 dB bw10_mhz | 2329 MHz (ss_cold) | at least 500 MHz | bw10, met | extracted core |
+| Energy within 3.1 to 4.9 GHz inband_pct | 86.7 % (ff_hot) | at least 70 % | inband, met | extracted core |
+| Sum of +1 and -1 pulses sum_pct, 30 mismatch samples a corner | 8.69 % (ff_hot, sample 4) | at most 10 % | bpsk_sum, met | extracted core |
+| Energy per pulse at 10 Mpulse/s pulse_pj | 37.2 pJ (tt) | at most 40 pJ | energy, met | extracted core |
+| Ring count against pulse-mode delay delay_error_pct | 0.99 % (ff_hot) | at most 5 % | ring_delay, met | extracted core |
+| Spectral peak of the model against the transistors | 0.45 % (ss_cold) | at most 3 % | model_fpeak, met | model |
+| Highest random-BPSK rate under -41.3 dBm/MHz | 303 MHz (ss_cold) | reported | printed by the model bench | model |
+| Logic bench failures, unknown outputs after reset | 0 of 636 checks, 0 in 104 steps | 0 | logic_bench, logic_reset, met | Icarus |
+| Stock flow at ring_clk 1.5 ns with a 5 % derate | setup 0.087 ns (slow), hold 0.165 ns (fast), 0 route violations | at least 0 ns, no violation | flow_*, met | OpenROAD |
+| Lobes after leaving test mode before the next rising clk edge | 0 with clk high and with clk low | none | test_mode_exit_clk_high, _low, met | extracted core |
 
 Most of the sum comes from the data edge at the falling clk edge, which the
 drawn dp and dn lines couple unequally into outp and outn (design notes,
 section 27). The drawn core on its own is judged by `signoff run
 signoff/core.toml`, which passes with zero DRC errors, an LVS match and a
 swing of 0.52 to 0.58 V on the extracted core over the three corners. The
-pulse at tt, on the extracted core, is plotted in doc/pulse_tt.png (make
-pulse), and the drawn core in doc/core_layout.png (make layout-png).
+pulses and spectra at the three corners are plotted in doc/pulse.png
+(make pulse), and the drawn core in doc/core_layout.png (make layout-png).
 
 ## 3. Commands
 
-The Makefile builds and checks everything from source.
+The Makefile builds and checks everything from source. `make pulse` and
+`make test` install the Python packages of requirements.txt first.
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the xschem cells, compiles the test logic for Icarus and draws the core in Magic |
+| `make pulse` | Runs the pulse bench at tt, ss_cold and ff_hot and plots the pulses and their spectra to doc/pulse.png |
 | `make test` | Runs the unit tests, the logic smoke bench and `signoff run` on every configuration in signoff/ |
-| `make pulse` | Runs the pulse bench at tt and plots the pulse and its spectrum to doc/pulse_tt.png |
+| `make model` | Runs the model against the transistors at one corner (MODEL_CORNER, tt by default) |
+| `make logic-bench` | Runs the self-checking logic bench and the reset test in Icarus |
+| `make flow` | Places and routes the test logic with the stock OpenROAD flow and prints its slack at the slow and fast corners |
 | `make vctrl` | Searches vctrl at each locked corner for a spectral peak at 3993.6 MHz and writes benches/vctrl.inc |
+| `make curves` | Runs the delay cell and ringtest benches over vctrl and plots doc/tau_vctrl.png and doc/ring_count.png |
 | `make crossings` | Trims vctrl and runs each block's bench once at the crossing corners of crossings/crossings.toml |
 | `make layout-png` | Draws doc/core_layout.png from the built layout |
+| `make datasheet RUN=...` | Writes the datasheet's tables of characteristics from the last `signoff run signoff/pulsegen.toml`, naming that run |
 
 ## 4. Tools
 
 The project needs ngspice 45, xschem with the SKY130 kit at `$PDK_ROOT`,
-Magic for the drawn core, Icarus Verilog 13, Python 3 with the packages in
-requirements.txt (KLayout's Python module for the layout picture only), and
-`signoff`, the sign-off command of this machine. `signoff run` ends with one
-verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failure stands in signoff/pending, which lists the rows not yet met and
-the parts not yet built.
+Magic for the drawn core, Icarus Verilog 13, OpenROAD, Yosys and KLayout with
+the OpenROAD flow scripts at `$FLOW_HOME` for the test logic, Python 3 with the
+packages in requirements.txt, and `signoff`, the sign-off command of this
+machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure stands in signoff/pending,
+which lists the rows not yet met and the parts not yet built.
 
 ## 5. Layout of the sources
 
@@ -103,9 +123,11 @@ The sources are arranged as follows.
 | netlist/ | vcdl.spice, core.spice and pulsegen.spice, the levels above the cells |
 | layout/ | core.tcl and parts.tcl, which draw the core in Magic with the PDK's device generators |
 | benches/ | ngspice benches, the pulse and energy measurements and the trim setting |
-| rtl/ | ringcount.sv, the production-test counter |
-| tests/ | Unit tests of the measurements, the logic smoke bench, test inputs and the planted faults |
-| tools/ | The trim search, the crossing runs and the plot scripts |
+| rtl/ | The test logic: sequencer.sv, ringcount.sv and test_logic.sv |
+| model/ | The behavioural model of the pulse, its block decks and its command bench |
+| flow/ | Settings, constraints and script of the stock OpenROAD flow for the test logic |
+| tests/ | Unit tests, the logic benches, test inputs and the planted faults |
+| tools/ | The trim search, the crossing runs, the datasheet tables and the plot scripts |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | crossings/ | The configuration of the crossing corners, which CI does not run |
-| doc/ | Design review, design notes, crossings and plots |
+| doc/ | Datasheet, design review, design notes, crossings and plots |
