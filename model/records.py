@@ -4,8 +4,11 @@
 
 import math
 import re
+import sys
+from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pulsemeas  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 
@@ -47,34 +50,13 @@ def figures(text, names, source="log"):
 
 def table(text, columns, source="table"):
     """Rows of a wrdata file (wr_singlescale, wr_vecnames) whose header holds
-    exactly `columns`, as a 2-D array. The scale must not go backwards."""
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise ModelError(f"{source}: empty file")
-
-    number, header = lines[0]
-    if [word.lower() for word in header] != [column.lower() for column in columns]:
-        raise ModelError(f"{source}: line {number}: header '{' '.join(header)}', "
-                         f"expected '{' '.join(columns)}'")
-
-    rows = []
-    for number, words in lines[1:]:
-        if len(words) != len(columns):
-            raise ModelError(f"{source}: line {number}: {len(words)} values, expected {len(columns)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise ModelError(f"{source}: line {number}: not a number in '{' '.join(words)}'")
-        if not all(map(math.isfinite, row)):
-            raise ModelError(f"{source}: line {number}: value not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise ModelError(f"{source}: {len(rows)} data rows")
-
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise ModelError(f"{source}: scale goes backwards")
-    return data
+    exactly `columns`, as a 2-D array, read as the pulse measurement reads
+    its record. The scale must not go backwards."""
+    try:
+        return pulsemeas.parse_table(text.splitlines(), [column.lower() for column in columns],
+                                     source)
+    except pulsemeas.MeasureError as error:
+        raise ModelError(str(error))
 
 
 def read(path):
