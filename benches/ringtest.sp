@@ -16,7 +16,8 @@
 .param tarm        = 45n
 .param twindow     = {periods*half_stages*tau_nominal}
 .param tclose      = {tarm+twindow}
-.param tshort      = 1.5n
+.param thigh       = 3.2n
+.param tlow        = 1.6n
 .csparam vdd       = {vdd}
 .csparam half_stages = {half_stages}
 
@@ -50,12 +51,13 @@ xbten ten_src 0 0 vdd vdd test_en_in sky130_fd_sc_hd__buf_4
 xbsel sel_logic  0 0 vdd vdd sel  sky130_fd_sc_hd__buf_4
 xbhld hold_logic 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
 
-* tck arms 9 ns after sel and closes after 96 nominal ring periods. It then
-* runs at 3 ns, repeated to the end, to clock valid, which rises on the third
-* tck edge after the count is done.
+* tck arms 9 ns after sel and closes after 96 nominal ring periods. It stays
+* high for two ring periods after the closing edge, so that the samplers see
+* it, and then runs at 4.8 ns, repeated to the end, to clock valid, which
+* rises on the third tck edge after the count is done.
 vtck  tck_src 0 pwl(0 0 {tarm} 0 {tarm+tedge} {vdd} {tarm+50n} {vdd} {tarm+50n+tedge} 0
-+ {tclose} 0 {tclose+tedge} {vdd} {tclose+tshort} {vdd} {tclose+tshort+tedge} 0
-+ {tclose+2*tshort} 0) r={tclose}
++ {tclose} 0 {tclose+tedge} {vdd} {tclose+thigh} {vdd} {tclose+thigh+tedge} 0
++ {tclose+thigh+tlow} 0) r={tclose}
 xbtck tck_src 0 0 vdd vdd tck_in sky130_fd_sc_hd__buf_4
 
 * ------------------------------------------------------------------------------

@@ -230,22 +230,33 @@ edges after test_en changes. The combiners keep switching in test mode, so
 the line carries the same loads as in pulse mode while no output current
 flows.
 
-ringcount is enabled by sel, so it stays cleared until the ring runs. It
-divides ring_clk by four and synchronises tck into the ring domain. The first
-rising tck edge arms the count and the next closes it. The count is four times
-the number of divided periods plus the difference of the divider's phase at
-the two edges, so one count is one ring period. valid rises on the third
-rising tck edge after the count is complete, at most seven ring periods after
-the closing edge, and count and saturated are then static. The window must
-hold at least 64 ring periods (about 100 ns at τ = 119 ps), which keeps the
+ringcount is enabled by sel, so it stays cleared until the ring runs. A
+two-bit Johnson counter divides ring_clk by four. Its two outputs rise on
+consecutive ring periods and fall on the next two, so their four edges fall
+on four consecutive ring periods, and tck is sampled on each of them by a
+two-register synchroniser. Once every four ring periods the window logic
+takes the four samples, finds a rising tck edge between two of them, and
+keeps the position of that edge in the four periods. The first rising tck
+edge arms the count and the next closes it. The count is four times the
+number of windows between them plus the difference of the two positions, so
+one count is one ring period. The close is set 9 to 12 ring periods after
+the closing tck edge is sampled, valid rises on the third rising tck edge
+after that, and count and saturated are then static. The window must hold at
+least 64 ring periods (about 100 ns at τ = 119 ps), which keeps the
 quantisation under 1.6 %.
+
+tck must be low for at least two ring periods (3.2 ns) before the arming and
+the closing edge and high for at least two ring periods after each of them,
+so that a sample falls on each side of the edge at every phase of the ring.
+Apart from these edges, tck may run with a period down to 4.5 ns to clock
+valid. A window of 64 ring periods or more holds no other rising tck edge.
 
 The registers of the test logic are listed below. All are cleared by rst_n,
 and those of ringcount also while sel is low.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 64
+   :widths: 26 18 56
 
    * - Register
      - Clock
@@ -256,44 +267,49 @@ and those of ringcount also while sel is low.
    * - hold, sel
      - clk, falling
      - Entry and exit order of test mode
-   * - ring_clear_sync[1:0]
+   * - release_sync[2:0]
      - ring_clk
-     - Release of the ring domain's clear
+     - Release of the divider after a clear
    * - divider[1:0]
      - ring_clk
-     - Division by four; divider[1] clocks the quarter counter
-   * - tck_sync[1:0], tck_last
-     - ring_clk
-     - Synchroniser and edge detector of tck, preset high
+     - Johnson counter, divide by four
+   * - sample_a to sample_d [1:0]
+     - divider[0] and divider[1], both edges
+     - Synchronisers of tck, one for each ring period of four
+   * - taken_a to taken_d [1:0]
+     - as the samples
+     - Mark the samples taken since the release
+   * - window[3:0], window_taken[3:0]
+     - divider[1], rising
+     - The four samples of the last four ring periods
+   * - last_sample, last_taken
+     - divider[1], rising
+     - The newest sample of the window before
    * - armed, closed
-     - ring_clk
+     - divider[1], rising
      - Window state
    * - phase_arm, phase_close
-     - ring_clk
-     - Divider phase at the arming and closing tck edges
-   * - gate, done
-     - ring_clk
-     - Enable of the quarter counter, end of the window
+     - divider[1], rising
+     - Position of the arming and closing edges in their four ring periods
    * - quarters[14:0]
-     - divider[1]
-     - Quarter-rate count, saturating
+     - divider[1], rising
+     - Count of four-period windows, saturating
    * - done_sync[1:0], valid
      - tck
-     - Synchroniser of done, result flag
+     - Synchroniser of closed, result flag
    * - count[15:0], saturated
      - tck
      - Result, loaded once when valid rises
 
 The test logic is placed and routed by the stock OpenROAD flow for sky130hd
 (``make flow``) with ring_clk constrained at 1.5 ns, shorter than the
-1.55 to 1.57 ns of the trimmed ring at every corner, clk and tck at 10 ns,
-and a 5 % derate. It is timed at the slow (ss, -40 °C, 1.60 V) and fast
+1.55 to 1.57 ns of the trimmed ring at every corner, clk at 10 ns, tck at
+4.5 ns and a 5 % derate. It is timed at the slow (ss, -40 °C, 1.60 V) and fast
 (ff, -40 °C, 1.95 V) Liberty corners, each alone. Its figures are the
 flow_* rows of section 4.
 
-tck must run slower than four ring periods while a window is open, and a
-window holds at least 64 ring periods. clk must keep running for four falling
-edges after test_en changes.
+A reset while in test mode drops sel and hold together, so lobes can follow
+it before the next rising clk edge.
 
 6. Behavioural model
 ====================

@@ -501,11 +501,20 @@ reset flip-flop (0.78 ns at the slow corner) exceeds the synchroniser's clock
 to output. That input takes a nor2b gate, which needs 1.5 ns. ring_clk is
 therefore constrained at 1.5 ns, the limit of the flow_period row, still
 shorter than the 1.55 to 1.57 ns that the trimmed ring gives at every corner.
-The flow then gives 0.087 ns of setup slack at the slow corner, 0.165 ns of
-hold slack at the fast corner and no routing violation (make flow on the
-committed design). The close now reaches the tck domain 9 to 12 ring periods
-after the sampling edge, against 7 before, and the ringtest bench at tt still
-counts 95 periods (delay error 0.22 %).
+
+The review of this revision (Design review, section 5) found that a late
+release could cut a short pulse on divider[0] and arm the count on a preset
+sample, that the result registers needed 3.96 ns of tck period where the
+ringtest bench gave 3 ns, that a 1.5 ns tck high phase could fall between two
+samples, and that the sampler buffers were unequally loaded. The release now
+has three stages, every sample carries a flag that marks it as taken after
+the release, tck is constrained at 4.5 ns, the ringtest bench holds tck high
+for 3.2 ns after the closing edge and clocks valid at 4.8 ns, and the
+samplers of each divider output have a clock buffer of their own. The flow
+then gives 0.072 ns of setup slack at the slow corner, 0.173 ns of hold
+slack at the fast corner and no routing violation (make flow on the revised
+design). The close reaches the tck domain 9 to 12 ring periods after the
+sampling edge, against 7 before.
 
 35. Model of the pulse
 ======================

@@ -259,3 +259,74 @@ The revised plan was read again against the first cut's measured figures.
        drives sel and hold. Every bench runs it through d_cosim.
      - Logic bench cases entering and leaving test mode (row logic_bench),
        reset test (row logic_reset) and the exit bench.
+
+5. Findings on the revised ring count
+=====================================
+
+The ring count was rebuilt so that ring_clk clocks only the divider (design
+notes, section 34), and the revised logic and its constraints were reviewed
+in the same way. In the review the logic bench, the smoke bench and a sweep
+of 1836 windows of 64 to 200001 ring periods at 16 tck phases and two ring
+periods with jitter were run in Icarus, all exact, and the arithmetic, the
+first window, the clears and the sequencer were found sound. The findings
+below were raised against the first revision and are fixed as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR26
+     - A late second release stage can cut a short pulse on divider[0] at
+       start-up, which clocks two samplers once more. A preset sample then
+       follows a real low one, and a rise is found while tck is low (count
+       43 for a window of 96).
+     - moderate
+     - A third release stage, and a taken flag with every sample. A rise
+       counts only between two samples taken since the release.
+     - Logic bench cases with tck rising after the first to fourth ring
+       edge.
+   * - DR27
+     - With tck at 3 ns after the close, as in the ringtest bench, the load
+       of count needs 3.96 ns at the slow corner, while tck was constrained
+       at 10 ns.
+     - moderate
+     - tck is constrained at 4.5 ns, and the ringtest bench clocks valid at
+       4.8 ns.
+     - Row flow_setup_slow.
+   * - DR28
+     - A tck high phase of 1.5 ns after the closing edge can fall between
+       two samples at 1.58 ns ring periods, so the close moves to a later
+       edge (count 95 for 94 in 4 of 64 phases).
+     - moderate
+     - tck stays low and high for two ring periods around the arming and
+       closing edges, as the datasheet requires and the ringtest bench does.
+     - Ringtest bench at every corner, row ring_delay.
+   * - DR29
+     - rst_n drops sel and hold together while the ring holds an edge, so
+       lobes can follow a reset in test mode.
+     - minor
+     - None. A reset aborts the test, and the lobes end before the next
+       rising clk edge. The datasheet says so.
+     - Logic bench case with a reset inside the window.
+   * - DR30
+     - The buffer of divider[1] drove 30 registers and that of divider[0]
+       four, so the four sampling instants lay 1.24 to 1.80 ns apart and a
+       count could be off by 1.2 periods (1.9 % at 64 periods).
+     - minor
+     - The samplers of divider[1] have a buffer of their own, so each
+       sampler buffer drives eight registers. The instants were not
+       measured again.
+     - Flow log, registers on each quarter-rate clock.
+   * - DR31
+     - The quarter-rate clocks were created only if their buffers were
+       found, so a missing buffer would leave those registers untimed with
+       every row met.
+     - minor
+     - The constraints stop the flow when the buffers are missing after
+       the floorplan, and the report reader requires the three clocks.
+     - Unit tests of the report reader.

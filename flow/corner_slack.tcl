@@ -2,9 +2,10 @@
 # corner_slack.tcl    worst slack of each path group at one corner
 # ==============================================================================
 
-# The flow's own session holds both corners, and there a divided clock takes
-# the slow corner's latency at the fast corner too. Each corner is therefore
-# timed in a session of its own, with only its Liberty loaded.
+# The flow's own session holds both corners, and there one path can take its
+# launch and its capture clock delays from different corners (a slow launch
+# against the fast corner's clock tree). Each corner is therefore timed in a
+# session of its own, with only its Liberty loaded.
 foreach library $::env(SLACK_LIBS) {
     read_liberty $library
 }

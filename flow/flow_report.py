@@ -12,12 +12,16 @@ VARIANT  = "base"
 CORNERS  = ("slow", "fast")
 CHECKS   = ("setup", "hold")
 
+# Without these the quarter-rate registers would be left untimed
+QUARTER_CLOCKS = ("quarter0_clk", "quarter1_clk", "window_clk")
+
 SLACK_REPORT = "6_corner_slack.rpt"
 
 RULE      = re.compile(r"^=+\s*$")
 DASHES    = re.compile(r"^-+\s*$")
 SLACK_ROW = re.compile(r"^(\S+)\s+(\S+)\s*$")
 PERIOD    = re.compile(r"^create_clock\s.*-name\s+(\S+)\s+-period\s+(\S+)")
+GENERATED = re.compile(r"^create_generated_clock\s.*-name\s+(\S+)\s")
 DERATE    = re.compile(r"^set_timing_derate\s+(.*)$")
 DRC_COUNT = re.compile(r"Number of violations = (\S+?)\.?\s*$")
 DRC_DONE  = "[INFO DRT-0198] Complete detail routing."
@@ -54,6 +58,13 @@ def clock_period(sdc_text, clock):
 
 # A derate split by delay type counts by its weakest factor, and a check runs
 # on the early and the late side alike, so the smaller margin is the figure.
+def check_generated_clocks(sdc_text, names=QUARTER_CLOCKS):
+    found = {match.group(1) for match in map(GENERATED.match, sdc_text.splitlines()) if match}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ReportError("the constraints create no %s" % ", ".join(missing))
+
+
 def derate_pct(sdc_text):
     factors = {"-early": [], "-late": []}
     for line in sdc_text.splitlines():
@@ -151,6 +162,7 @@ def figures(work_home):
     slack = read(Path(work_home, "reports", stage, SLACK_REPORT))
     route = read(Path(work_home, "logs", stage, "5_2_route.log"))
 
+    check_generated_clocks(sdc)
     values = {
         "ring_period_ns": clock_period(sdc, "ring_clk"),
         "derate_pct":     derate_pct(sdc),

@@ -26,52 +26,55 @@ module ringcount (
 
     // test_en clears every register asynchronously, because ring_clk can stop
     // as soon as the delay line is no longer closed into a ring. The divider
-    // is released through its data input, one synchroniser later, so the
-    // release of clear_n itself changes no register at any ring_clk edge.
-    // The quarter-rate registers have no clock until then.
+    // is released through its data input, three stages later, so the release
+    // of clear_n itself changes no register at any ring_clk edge, and a late
+    // synchroniser stage cannot cut a short pulse on a divider output. The
+    // quarter-rate registers have no clock until then.
     logic       clear_n;
-    logic [1:0] release_sync;
+    logic [2:0] release_sync;
     logic [1:0] divider;
 
     assign clear_n = rst_n & test_en;
 
     always_ff @(posedge ring_clk or negedge clear_n)
-        if (!clear_n) release_sync <= 2'b00;
-        else          release_sync <= {release_sync[0], 1'b1};
+        if (!clear_n) release_sync <= 3'b000;
+        else          release_sync <= {release_sync[1:0], 1'b1};
 
     // Johnson counter: divider[0] rises one ring period after the release,
     // divider[1] one period later, and they fall in the same order, so the
     // four edges fall on four consecutive ring periods.
     always_ff @(posedge ring_clk or negedge clear_n)
         if (!clear_n) divider <= 2'b00;
-        else          divider <= {divider[0], ~divider[1] & release_sync[1]};
+        else          divider <= {divider[0], ~divider[1] & release_sync[2]};
 
     // -------------------------------------------------------------------------
     // tck samples, one synchroniser for each phase
     // -------------------------------------------------------------------------
 
-    // Preset to 1, so a test started while tck is high waits for a real
-    // low-to-high transition.
-    logic [1:0] sample_a;   // divider[0] rising
-    logic [1:0] sample_b;   // divider[1] rising
-    logic [1:0] sample_c;   // divider[0] falling
-    logic [1:0] sample_d;   // divider[1] falling
+    // Each sample travels with a flag that marks it as taken after the
+    // release, and a rise counts only between two such samples. The sample
+    // before the first is therefore taken as high, so a test started while
+    // tck is high waits for a real low-to-high transition.
+    logic [1:0] sample_a, taken_a;  // divider[0] rising
+    logic [1:0] sample_b, taken_b;  // divider[1] rising
+    logic [1:0] sample_c, taken_c;  // divider[0] falling
+    logic [1:0] sample_d, taken_d;  // divider[1] falling
 
     always_ff @(posedge divider[0] or negedge clear_n)
-        if (!clear_n) sample_a <= 2'b11;
-        else          sample_a <= {sample_a[0], tck};
+        if (!clear_n) {sample_a, taken_a} <= 4'b0000;
+        else          {sample_a, taken_a} <= {sample_a[0], tck, taken_a[0], 1'b1};
 
     always_ff @(posedge divider[1] or negedge clear_n)
-        if (!clear_n) sample_b <= 2'b11;
-        else          sample_b <= {sample_b[0], tck};
+        if (!clear_n) {sample_b, taken_b} <= 4'b0000;
+        else          {sample_b, taken_b} <= {sample_b[0], tck, taken_b[0], 1'b1};
 
     always_ff @(negedge divider[0] or negedge clear_n)
-        if (!clear_n) sample_c <= 2'b11;
-        else          sample_c <= {sample_c[0], tck};
+        if (!clear_n) {sample_c, taken_c} <= 4'b0000;
+        else          {sample_c, taken_c} <= {sample_c[0], tck, taken_c[0], 1'b1};
 
     always_ff @(negedge divider[1] or negedge clear_n)
-        if (!clear_n) sample_d <= 2'b11;
-        else          sample_d <= {sample_d[0], tck};
+        if (!clear_n) {sample_d, taken_d} <= 4'b0000;
+        else          {sample_d, taken_d} <= {sample_d[0], tck, taken_d[0], 1'b1};
 
     // -------------------------------------------------------------------------
     // Window logic, divider[1] rising
@@ -81,8 +84,11 @@ module ringcount (
     // taken on consecutive ring periods, oldest first b, c, d, a. window[3]
     // is the oldest and position 0.
     logic [3:0]  window;
+    logic [3:0]  window_taken;
     logic        last_sample;
+    logic        last_taken;
     logic [3:0]  history;
+    logic [3:0]  history_taken;
     logic [3:0]  rises;
     logic        rise;
     logic [1:0]  position;
@@ -94,18 +100,23 @@ module ringcount (
 
     always_ff @(posedge divider[1] or negedge clear_n)
         if (!clear_n) begin
-            window      <= 4'b1111;
-            last_sample <= 1'b1;
+            window       <= 4'b0000;
+            window_taken <= 4'b0000;
+            last_sample  <= 1'b0;
+            last_taken   <= 1'b0;
         end else begin
-            window      <= {sample_b[1], sample_c[1], sample_d[1], sample_a[1]};
-            last_sample <= window[0];
+            window       <= {sample_b[1], sample_c[1], sample_d[1], sample_a[1]};
+            window_taken <= {taken_b[1], taken_c[1], taken_d[1], taken_a[1]};
+            last_sample  <= window[0];
+            last_taken   <= window_taken[0];
         end
 
     // A window is at least 64 ring periods long, so four ring periods hold
     // at most one rising tck edge that counts.
-    assign history = {last_sample, window[3:1]};
-    assign rises   = window & ~history;
-    assign rise    = |rises;
+    assign history       = {last_sample, window[3:1]};
+    assign history_taken = {last_taken, window_taken[3:1]};
+    assign rises         = window & ~history & window_taken & history_taken;
+    assign rise          = |rises;
 
     always_comb
         casez (rises)

@@ -44,7 +44,19 @@ def test_period_of_the_named_clock():
 
 def test_generated_clock_is_no_period():
     with pytest.raises(ReportError):
-        flow_report.clock_period(case("flow_final.sdc"), "quarter_clk")
+        flow_report.clock_period(case("flow_final.sdc"), "quarter0_clk")
+
+
+def test_quarter_clocks_present():
+    flow_report.check_generated_clocks(case("flow_final.sdc"))
+
+
+@pytest.mark.parametrize("clock", ["quarter0_clk", "quarter1_clk", "window_clk"])
+def test_missing_quarter_clock_fails(clock):
+    text = "\n".join(line for line in case("flow_final.sdc").splitlines()
+                     if "-name %s " % clock not in line)
+    with pytest.raises(ReportError, match=clock):
+        flow_report.check_generated_clocks(text)
 
 
 def test_derate():

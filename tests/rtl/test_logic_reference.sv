@@ -57,9 +57,9 @@ module test_logic_reference (
     // -------------------------------------------------------------------------
 
     // How the counter sees tck. While counter_enable and rst_n are high,
-    // tck is sampled at every rising ring_clk edge from the third one after
-    // the enable rose, because the first two pass the release of the clear
-    // through its synchroniser. The sample before the first is taken as
+    // tck is sampled at every rising ring_clk edge from the fourth one after
+    // the enable rose, because the first three pass the release of the
+    // clear through its synchroniser. The sample before the first is taken as
     // high, so a test that starts with tck high waits for tck to fall and
     // rise again. A low sample followed by a high one is a rising tck edge,
     // seen at the rising ring_clk edge that takes the high sample, which is
@@ -157,7 +157,7 @@ module test_logic_reference (
             release_edges++;
             if (closed) edges_after_close++;
 
-            if (release_edges > 2) begin
+            if (release_edges > 3) begin
                 sample_index++;
                 if (tck === 1'b1 && !last_sample) begin
                     if (!armed) begin

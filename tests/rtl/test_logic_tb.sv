@@ -860,7 +860,8 @@ module test_logic_tb;
         shaped_window("window of 257 with tck high at the start", NOMINAL, 257, 2, 0.97, 0.03, 1'b1);
         rise_after_release("tck rising after the first ring edge is not seen",  1, 1'b0, 100);
         rise_after_release("tck rising after the second ring edge is not seen", 2, 1'b0, 100);
-        rise_after_release("tck rising after the third ring edge arms",         3, 1'b1, 100);
+        rise_after_release("tck rising after the third ring edge is not seen",  3, 1'b0, 100);
+        rise_after_release("tck rising after the fourth ring edge arms",        4, 1'b1, 100);
         shaped_window("window of 64 with a 6 ns tck after the close",
                       NOMINAL, 64, 1, 0.61, 0.97, 1'b0, 3.0);
         shaped_window("window of 65 with a 6 ns tck after the close",
