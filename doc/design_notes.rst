@@ -433,7 +433,11 @@ processes used 176.5 minutes of CPU. The ringtest runs took 483 to 608 s of
 analysis each, the model bench 103 to 131 s a corner besides its own pulse
 run of 81 to 90 s, and the flow 127 s. Half the CPU time plus the longest run
 gives 98 minutes for a machine with 2 cores, within the 100-minute budget but
-with little margin.
+with little margin. The run of .ci/run on a clean clone of commit 41f826f,
+after the revision of the ring count, took 1219 s on 8 cores and 144.5
+minutes of CPU, with ringtest runs of 420 to 448 s and the flow at 97 s,
+which gives 80 minutes for a machine with 2 cores. The two runs hold the same
+benches, and the cause of the difference in CPU time was not found.
 
 31. Operating point of the delay cell bench at ff, -40 °C
 =========================================================

@@ -53,7 +53,7 @@ The table gives every figure at its worst corner over tt (1.80 V, 27 °C),
 ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C), each with the delay
 control that `make vctrl` found there. The figures were printed by
 `signoff run signoff/pulsegen.toml` in the run of .ci/run on a clean clone of
-commit 3fd43a5 on 2026-12-22. Pulse, energy, ring and exit figures are from
+commit 41f826f on 2026-12-22. Pulse, energy, ring and exit figures are from
 the whole circuit with the core extracted from its drawn layout (combiners,
 lobe cells and load resistors) and the delay line, bias and data driver as
 schematics with estimated wire loads. The datasheet gives every row at every
@@ -72,8 +72,8 @@ corner. Open rows and their reasons are in signoff/pending.
 | Ring count against pulse-mode delay delay_error_pct | 0.99 % (ff_hot) | at most 5 % | ring_delay, met | extracted core |
 | Spectral peak of the model against the transistors | 0.45 % (ss_cold) | at most 3 % | model_fpeak, met | model |
 | Highest random-BPSK rate under -41.3 dBm/MHz | 303 MHz (ss_cold) | reported | printed by the model bench | model |
-| Logic bench failures, unknown outputs after reset | 0 of 636 checks, 0 in 104 steps | 0 | logic_bench, logic_reset, met | Icarus |
-| Stock flow at ring_clk 1.5 ns with a 5 % derate | setup 0.087 ns (slow), hold 0.165 ns (fast), 0 route violations | at least 0 ns, no violation | flow_*, met | OpenROAD |
+| Logic bench failures, unknown outputs after reset | 0 of 645 checks, 0 in 104 steps | 0 | logic_bench, logic_reset, met | Icarus |
+| Stock flow at ring_clk 1.5 ns with a 5 % derate | setup 0.072 ns (slow), hold 0.173 ns (fast), 0 route violations | at least 0 ns, no violation | flow_*, met | OpenROAD |
 | Lobes after leaving test mode before the next rising clk edge | 0 with clk high and with clk low | none | test_mode_exit_clk_high, _low, met | extracted core |
 
 Most of the sum comes from the data edge at the falling clk edge, which the
