@@ -61,11 +61,6 @@ def table(text, columns, source="table"):
 
 def read(path):
     try:
-        with open(path, encoding="ascii") as stream:
-            return stream.read()
-    except FileNotFoundError:
-        raise ModelError(f"{path}: no such file")
-    except UnicodeDecodeError:
-        raise ModelError(f"{path}: not a text file")
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}")
+        return pulsemeas.read_text(path)
+    except pulsemeas.MeasureError as error:
+        raise ModelError(str(error))
