@@ -56,8 +56,6 @@ def clock_period(sdc_text, clock):
     return periods[0]
 
 
-# A derate split by delay type counts by its weakest factor, and a check runs
-# on the early and the late side alike, so the smaller margin is the figure.
 def check_generated_clocks(sdc_text, names=QUARTER_CLOCKS):
     found = {match.group(1) for match in map(GENERATED.match, sdc_text.splitlines()) if match}
     missing = [name for name in names if name not in found]
@@ -65,6 +63,8 @@ def check_generated_clocks(sdc_text, names=QUARTER_CLOCKS):
         raise ReportError("the constraints create no %s" % ", ".join(missing))
 
 
+# A derate split by delay type counts by its weakest factor, and a check runs
+# on the early and the late side alike, so the smaller margin is the figure.
 def derate_pct(sdc_text):
     factors = {"-early": [], "-late": []}
     for line in sdc_text.splitlines():

@@ -58,9 +58,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 #   u_ringcount.sample_a[0] to _d[0]     tck into the four quarter-rate phases
 #   u_ringcount.done_sync[0]             closed into tck
 # Every register of ringcount is cleared by clear_n, whose release changes
-# none of them, since the divider stays at 0 until release_sync[1] rises. The count and saturated registers in the tck domain
-# load quarters and the phase registers only after closed has passed its
-# synchroniser, when they no longer change.
+# none of them but the release synchroniser, since the divider stays at 0
+# until release_sync[2] rises. The count and saturated registers in the tck
+# domain load quarters and the phase registers only after closed has passed
+# its synchroniser, when they no longer change.
 set_clock_groups -asynchronous -name test_logic_domains \
     -group $ring_clocks -group [get_clocks clk] -group [get_clocks tck]
 

@@ -151,7 +151,7 @@ module ringcount (
     // Result
     // -------------------------------------------------------------------------
 
-    // Four ring periods per snapshot plus the difference of the positions.
+    // Four ring periods per window plus the difference of the positions.
     // The difference can be negative, and 17-bit modular arithmetic still
     // gives the exact total, which is always positive.
     logic [16:0] total;
