@@ -362,8 +362,9 @@ The drawn core (``make layout-png``, tools/plot_layout.py) is shown below.
 8. Limitations
 ==============
 
-The following rows of the design are not met and stand in the pending list
-of the sign-off with their reasons and recorded attempts.
+The following rows of the design are not met in the sign-off run named in
+section 4, and stand in the pending list of the sign-off with their reasons
+and recorded attempts.
 
 .. list-table::
    :header-rows: 1
@@ -384,9 +385,10 @@ of the sign-off with their reasons and recorded attempts.
    * - pulse_gap_4 with mismatch
      - One of 30 samples at ss_cold overlaps by 10.12 ps against 10 ps.
 
-At the crossing corners outside the locked set (Crossings, section 3), the tap
-fall reaches 35.6 ps and the dp and dn edges part by up to 7.4 ps, and the
-delay cell bench does not converge at ff, -40 °C, 1.98 V. The drawn dp and dn
-lines couple unequally into outp and outn, so each data edge at the falling
-clk edge puts a glitch of about 21 mV on the output, which makes most of the
-5 to 9 % nominal sum of the +1 and -1 pulses.
+At the crossing corners outside the locked set, in the runs given in
+Crossings, section 3, the tap fall reaches 35.6 ps and the dp and dn edges
+part by up to 7.4 ps, and the delay cell bench does not converge at ff,
+-40 °C, 1.98 V. The drawn dp and dn lines couple unequally into outp and
+outn, so each data edge at the falling clk edge puts a glitch of about 21 mV
+on the output (design notes, section 27), which makes most of the 5 to 9 %
+nominal sum of the +1 and -1 pulses.

@@ -439,6 +439,80 @@ minutes of CPU, with ringtest runs of 420 to 448 s and the flow at 97 s,
 which gives 80 minutes for a machine with 2 cores. The two runs hold the same
 benches, and the cause of the difference in CPU time was not found.
 
+The last run of .ci/run, on a clean clone of commit abb3057, took 1209 s on
+8 cores and 145.1 minutes of CPU (80 minutes for a machine with 2 cores),
+with every figure equal to those of the run of 41f826f. The table gives the
+ngspice analysis time of each bench in that run, and the CPU time that the
+command benches print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Mean (s)
+     - Longest (s)
+     - Sum (s)
+   * - pulse (extracted core)
+     - 93
+     - 52
+     - 71
+     - 4822
+   * - ringtest (extracted core)
+     - 3
+     - 455
+     - 464
+     - 1366
+   * - exit (extracted core)
+     - 3
+     - 178
+     - 184
+     - 535
+   * - combiner (extracted core)
+     - 33
+     - 13
+     - 20
+     - 417
+   * - energy (extracted core)
+     - 3
+     - 83
+     - 96
+     - 248
+   * - ring
+     - 3
+     - 76
+     - 80
+     - 228
+   * - delay_cell
+     - 3
+     - 32
+     - 39
+     - 96
+   * - lobe_cell
+     - 3
+     - 6
+     - 6
+     - 18
+   * - model, block runs (command, its own CPU)
+     - 3
+     - 95
+     - 106
+     - 284
+   * - model, its pulse run
+     - 3
+     - 65
+     - 80
+     - 194
+   * - flow (command)
+     - 1
+     - 106
+     - 106
+     - 106
+
+The logic bench and the smoke bench print no CPU time. Run alone, the logic
+bench with the reset test took 5.4 s of CPU and the smoke bench 0.8 s, each
+with its compile.
+
 31. Operating point of the delay cell bench at ff, -40 °C
 =========================================================
 

@@ -53,7 +53,7 @@ The table gives every figure at its worst corner over tt (1.80 V, 27 °C),
 ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C), each with the delay
 control that `make vctrl` found there. The figures were printed by
 `signoff run signoff/pulsegen.toml` in the run of .ci/run on a clean clone of
-commit 41f826f on 2026-12-22. Pulse, energy, ring and exit figures are from
+commit abb3057 on 2026-12-22. Pulse, energy, ring and exit figures are from
 the whole circuit with the core extracted from its drawn layout (combiners,
 lobe cells and load resistors) and the delay line, bias and data driver as
 schematics with estimated wire loads. The datasheet gives every row at every
