@@ -3,9 +3,9 @@
 * lobe_cell.sp        output stage block bench
 * ==============================================================================
 
-.include ../build/xschem/lobe_w50.spice
-.include ../build/xschem/lobe_w85.spice
-.include ../build/xschem/lobe_w100.spice
+.include ../build/xschem/lobe_outer.spice
+.include ../build/xschem/lobe_inner.spice
+.include ../build/xschem/lobe_centre.spice
 .include ../build/xschem/out_load.spice
 
 .param vdd=1.8
@@ -86,12 +86,12 @@ RP5 pn5_src pn5 50
 * Lobes
 * ------------------------------------------------------------------------------
 * Odd lobes swap outp and outn. Each vss goes through its own 0 V sense source.
-X0 pn0 dp dn vbias outp outn vss0 lobe_w50
-X1 pn1 dp dn vbias outn outp vss1 lobe_w85
-X2 pn2 dp dn vbias outp outn vss2 lobe_w100
-X3 pn3 dp dn vbias outn outp vss3 lobe_w100
-X4 pn4 dp dn vbias outp outn vss4 lobe_w85
-X5 pn5 dp dn vbias outn outp vss5 lobe_w50
+X0 pn0 dp dn vbias outp outn vss0 lobe_outer
+X1 pn1 dp dn vbias outn outp vss1 lobe_inner
+X2 pn2 dp dn vbias outp outn vss2 lobe_centre
+X3 pn3 dp dn vbias outn outp vss3 lobe_centre
+X4 pn4 dp dn vbias outp outn vss4 lobe_inner
+X5 pn5 dp dn vbias outn outp vss5 lobe_outer
 VS0 vss0 0 0
 VS1 vss1 0 0
 VS2 vss2 0 0

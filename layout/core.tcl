@@ -21,7 +21,7 @@ drc off
 # ------------------------------------------------------------------------------
 
 set combiner [read_devices [file join $netlists combiner.spice]]
-foreach cell {lobe_w50 lobe_w85 lobe_w100} {
+foreach cell {lobe_outer lobe_inner lobe_centre} {
     foreach d [read_devices [file join $netlists $cell.spice]] {
         set lobe_dev($cell,[lindex $d 0]) $d
     }
@@ -29,7 +29,7 @@ foreach cell {lobe_w50 lobe_w85 lobe_w100} {
 
 # Lobe order and which core output each pair drain reaches. Even lobes put
 # the cell's outp on the core's outn (netlist/core.spice).
-set lobes {lobe_w50 lobe_w85 lobe_w100 lobe_w100 lobe_w85 lobe_w50}
+set lobes {lobe_outer lobe_inner lobe_centre lobe_centre lobe_inner lobe_outer}
 
 # Out-load segments from left to right, dummies at the ends
 set segments {dummy outp outn outn outp outp outn outn outp dummy}
@@ -63,9 +63,9 @@ proc dev_place {cell name tag cx cy} {
 # ------------------------------------------------------------------------------
 
 # Finger widths are the same in every lobe cell, so the rows line up.
-lassign [dev_size lobe_w100 MP] fx_pair fy_pair
-lassign [dev_size lobe_w100 MM] fx_mirror fy_mirror
-lassign [dev_size lobe_w100 MS] fx_switch fy_switch
+lassign [dev_size lobe_centre MP] fx_pair fy_pair
+lassign [dev_size lobe_centre MM] fx_mirror fy_mirror
+lassign [dev_size lobe_centre MS] fx_switch fy_switch
 
 set y_pair     0.0
 # The out buses run between dp and dn, so each has one data neighbour.

@@ -4,7 +4,7 @@
 
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-CORE_CELLS     := combiner lobe_w50 lobe_w85 lobe_w100 out_load
+CORE_CELLS     := combiner lobe_outer lobe_inner lobe_centre out_load
 CORE_NETLISTS  := $(CORE_CELLS:%=build/xschem/%.spice)
 
 .PHONY: layout layout-png

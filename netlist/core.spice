@@ -24,12 +24,12 @@ xloada t7 vdd pda vdd vss combiner
 * lobe cells
 * A pair pulls its dp drain low, so even lobes put that drain on outn to
 * give a positive first lobe for data 1. Odd lobes are cross-connected.
-xlobe0 p0 dp dn vbias outn outp vss lobe_w50
-xlobe1 p1 dp dn vbias outp outn vss lobe_w85
-xlobe2 p2 dp dn vbias outn outp vss lobe_w100
-xlobe3 p3 dp dn vbias outp outn vss lobe_w100
-xlobe4 p4 dp dn vbias outn outp vss lobe_w85
-xlobe5 p5 dp dn vbias outp outn vss lobe_w50
+xlobe0 p0 dp dn vbias outn outp vss lobe_outer
+xlobe1 p1 dp dn vbias outp outn vss lobe_inner
+xlobe2 p2 dp dn vbias outn outp vss lobe_centre
+xlobe3 p3 dp dn vbias outp outn vss lobe_centre
+xlobe4 p4 dp dn vbias outn outp vss lobe_inner
+xlobe5 p5 dp dn vbias outp outn vss lobe_outer
 
 * drain loads
 xload vdd outp outn out_load

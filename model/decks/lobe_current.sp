@@ -3,9 +3,9 @@
 * lobe_current.sp       drain currents of the six lobe cells
 * ==============================================================================
 
-.include ../../build/xschem/lobe_w50.spice
-.include ../../build/xschem/lobe_w85.spice
-.include ../../build/xschem/lobe_w100.spice
+.include ../../build/xschem/lobe_outer.spice
+.include ../../build/xschem/lobe_inner.spice
+.include ../../build/xschem/lobe_centre.spice
 
 .param vdd=1.8
 
@@ -70,12 +70,12 @@ RP5 pn5_src pn5 50
 * ------------------------------------------------------------------------------
 * The dp drain of an even lobe sits on outn and that of an odd lobe on outp.
 * Every drain reaches its output through its own 0 V sense source.
-X0 pn0 dp dn vbias d0 e0 0 lobe_w50
-X1 pn1 dp dn vbias d1 e1 0 lobe_w85
-X2 pn2 dp dn vbias d2 e2 0 lobe_w100
-X3 pn3 dp dn vbias d3 e3 0 lobe_w100
-X4 pn4 dp dn vbias d4 e4 0 lobe_w85
-X5 pn5 dp dn vbias d5 e5 0 lobe_w50
+X0 pn0 dp dn vbias d0 e0 0 lobe_outer
+X1 pn1 dp dn vbias d1 e1 0 lobe_inner
+X2 pn2 dp dn vbias d2 e2 0 lobe_centre
+X3 pn3 dp dn vbias d3 e3 0 lobe_centre
+X4 pn4 dp dn vbias d4 e4 0 lobe_inner
+X5 pn5 dp dn vbias d5 e5 0 lobe_outer
 VD0 outn d0 0
 VE0 outp e0 0
 VD1 outp d1 0
