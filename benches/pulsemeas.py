@@ -8,6 +8,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+import fccmask
+
 STEP        = 1e-12             # s, resampling grid
 WINDOW      = 20e-9             # s, one clock period for each pulse
 SPAN        = 3e-9              # s, DFT span from the clk edge
@@ -281,6 +283,14 @@ def measure(record):
             return
         figures.update((name, float(value)) for name, value in zip(names, values))
 
+    def mask():
+        span = round(SPAN / STEP)
+        try:
+            limit = fccmask.highest_rate(positive[:span], negative[:span], STEP)
+        except fccmask.MaskError as error:
+            raise MeasureError(error)
+        return limit.rate / 1e6, limit.bound / 1e6, int(limit.gps)
+
     def spectrum():
         fpeak, bw10, inband = spectral_figures(positive[:round(SPAN / STEP)])
         return fpeak / 1e9, bw10 / 1e6, inband
@@ -299,4 +309,7 @@ def measure(record):
     attempt(["latency_pos_ps"], lambda: [1e12 * latency(positive)])
     attempt(["latency_neg_ps"], lambda: [1e12 * latency(negative)])
     attempt(["skew_ps"], lambda: [1e12 * skew(positive, negative)])
+
+    # FCC indoor mask
+    attempt(["fcc_rate_mhz", "fcc_bound_mhz", "fcc_bound_gps"], mask)
     return figures, notes, problems

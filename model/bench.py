@@ -14,6 +14,7 @@ from .records import ModelError
 from .simulate import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
+import fccmask    # noqa: E402
 import pulsemeas  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -139,6 +140,22 @@ def highest_rate(chips, node, sigma):
     return rates[worst], worst
 
 
+def mask_limit(chip, node):
+    """Highest random-BPSK rate under the FCC mask from the chip's +1 and -1
+    pulses, on the pulse bench's grid and span."""
+    try:
+        return fccmask.highest_rate(waveform(chip.positive, node), waveform(chip.negative, node),
+                                    pulsemeas.STEP)
+    except fccmask.MaskError as error:
+        raise ModelError(f"model pulse: {error}")
+
+
+def mask_figures(chips, node):
+    """FCC mask limit of the first chip, and the lowest rate over all."""
+    limits = [mask_limit(chip, node) for chip in chips]
+    return limits[0], min(limit.rate for limit in limits)
+
+
 def density_at(chip, node, sigma, rate):
     return bennett.peak_dbm(bpsk(chip, node, sigma), rate, GRID)
 
@@ -176,6 +193,7 @@ def main():
     sample_peaks = [spectral_figures(sample.positive, node)[0] for sample in samples]
     chips = [nominal, *samples]
     rate, worst = highest_rate(chips, node, sigma)
+    mask, mask_worst = mask_figures(chips, node)
 
     # transistors
     transistor = runs.transistor_pulse()
@@ -196,6 +214,10 @@ def main():
         "fpeak_sample_max_ghz": max(sample_peaks) / 1e9,
         "max_rate_mhz":         rate / 1e6,
         "psd_10mhz_dbm":        density,
+        "fcc_rate_mhz":         mask.rate / 1e6,
+        "fcc_bound_mhz":        mask.bound / 1e6,
+        "fcc_bound_gps":        int(mask.gps),
+        "fcc_rate_worst_mhz":   mask_worst / 1e6,
         "tau_ps":               nominal.timing.tau * 1e12,
         "width_ps":             np.mean(nominal.timing.widths) * 1e12,
         "lobe_width_ps":        np.mean([lobe.width for lobe in positive]) * 1e12,
@@ -217,7 +239,8 @@ def main():
         print(f"{name} = {value:.6g}")
 
     print(f"note: from the model, with block runs at {corner.name} and the core {core}: fpeak_ghz, bw10_mhz, "
-          f"inband_pct, vpp_model_v, fpeak_sample_min_ghz, fpeak_sample_max_ghz, max_rate_mhz, psd_10mhz_dbm")
+          f"inband_pct, vpp_model_v, fpeak_sample_min_ghz, fpeak_sample_max_ghz, max_rate_mhz, psd_10mhz_dbm, "
+          f"fcc_rate_mhz, fcc_bound_mhz, fcc_bound_gps, fcc_rate_worst_mhz")
     print(f"note: from the transistors, pulse bench with the core {core}: fpeak_tran_ghz, vpp_tran_v")
     print("note: lobe currents are taken from the lobe cells' schematics, since the extracted core is flat")
     print("note: jitter_ps is a sigma for each delay cell estimated from .noise at the trip point, "
@@ -225,6 +248,9 @@ def main():
     print(f"note: mismatch from {len(SEEDS)} samples of the combiner and lobe cells, seeds "
           f"{', '.join(map(str, SEEDS))}; max_rate_mhz is the lowest over the nominal chip and the samples, "
           f"and psd_10mhz_dbm the peak density of that chip at 10 Mpulse/s")
+    print("note: fcc_rate_mhz is the highest random-BPSK rate under the FCC indoor mask, its GPS-band lines "
+          "included, from the nominal chip's +1 and -1 pulses without jitter, fcc_bound_mhz the segment or "
+          "line that binds it, and fcc_rate_worst_mhz the lowest over the nominal chip and the samples")
     return 0
 
 

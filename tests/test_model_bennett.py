@@ -125,3 +125,36 @@ def test_rate_falls_with_amplitude_squared():
     low = bench.highest_rate([chip(1.2)], node, 0.0)[0]
     high = bench.highest_rate([chip(1.0)], node, 0.0)[0]
     assert low / high == pytest.approx(1 / 1.44, rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# FCC mask from the model pulses
+# ------------------------------------------------------------------------------
+
+NODE = OutputNode(drain_resistance=150.0, capacitance=0.6e-12)
+
+
+def test_mask_limit_is_the_pulse_bench_figure():
+    found = bench.mask_limit(chip(1.0), NODE)
+    pulses = [bench.waveform(lobes, NODE) for lobes in (chip(1.0).positive, chip(1.0).negative)]
+    assert found == bench.fccmask.highest_rate(*pulses, bench.pulsemeas.STEP)
+    assert not found.gps and 960e6 < found.bound < 1610e6
+
+
+def test_mask_rate_falls_with_amplitude_squared():
+    # mirrored pulses give no lines, so the rate goes with 1 / |P|^2
+    low = bench.mask_limit(chip(1.2), NODE).rate
+    high = bench.mask_limit(chip(1.0), NODE).rate
+    assert low / high == pytest.approx(1 / 1.44, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.2), (1.2, 1.0)])
+def test_mask_worst_chip_in_either_order(order):
+    nominal, worst = bench.mask_figures([chip(scale) for scale in order], NODE)
+    assert nominal == bench.mask_limit(chip(order[0]), NODE)
+    assert worst == bench.mask_limit(chip(1.2), NODE).rate
+
+
+def test_silent_chip_fails_mask():
+    with pytest.raises(ModelError, match="model pulse: under the mask"):
+        bench.mask_limit(chip(0.0), NODE)

@@ -34,7 +34,8 @@ CENTRE      = 1e-9          # s, pulse centre after its clk edge
 AMPLITUDE   = 0.30          # V
 OFFSET      = 0.05          # V, differential baseline
 FIGURES     = ("lobes", "vpp_diff", "fpeak_ghz", "bw10_mhz", "inband_pct",
-               "sum_pct", "latency_pos_ps", "latency_neg_ps", "skew_ps")
+               "sum_pct", "latency_pos_ps", "latency_neg_ps", "skew_ps",
+               "fcc_rate_mhz", "fcc_bound_mhz", "fcc_bound_gps")
 
 
 def sigma_for(ratio, f0=F0):
