@@ -116,6 +116,7 @@ def test_missing_model_figure_fails(tmp_path):
 def test_garbled_model_figure_fails(tmp_path):
     result, out = generate(tmp_path, CASES / "datasheet_run_garbled_model")
     assert result.returncode != 0
+    assert "max_rate_mhz" in result.stderr
 
 
 def test_missing_model_run_fails(tmp_path):
