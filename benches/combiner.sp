@@ -18,7 +18,7 @@
 vdd   vdd      0 {vdd}
 vctl  vctrl_src 0 {vctrl}
 rctl  vctrl_src vctrl 1k
-iref  vdd      iref 50u
+iref  vdd      iref 10u
 
 * clk rises at 0.2 ns and falls at 2.2 ns, when the taps rise again
 vclk  clk_src  0 pulse(0 {vdd} 200p {tedge} {tedge} 2n 8n)

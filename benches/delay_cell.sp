@@ -19,8 +19,8 @@ vdd   vdd      0 {vdd}
 vctl  vctrl_src 0 {vctrl}
 rctl  vctrl_src vctrl 1k
 rctlf vdd      vctrl_full 1k
-iref  vdd      iref 50u
-ireff vdd      ireff 50u
+iref  vdd      iref 10u
+ireff vdd      ireff 10u
 
 * clk rises at 0.2 ns, so the edges fall, and falls at 2.2 ns
 vclk  clk_src  0 pulse(0 {vdd} 200p {tedge} {tedge} 2n 8n)

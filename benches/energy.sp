@@ -18,7 +18,7 @@ vdd   vdd 0 {vdd}
 vbuf  vbuf 0 {vdd}
 vctl  vctrl_src 0 {vctrl}
 rctl  vctrl_src vctrl 1k
-iref  vdd iref 50u
+iref  vdd iref 10u
 
 * clk, data 1 0 0 1 1 and the test logic's inputs through the kit's buffer
 vclk  clk_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {period/2-tedge} {period})

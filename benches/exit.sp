@@ -17,7 +17,7 @@
 vdd   vdd 0 {vdd}
 vctl  vctrl_src 0 {vctrl}
 rctl  vctrl_src vctrl 1k
-iref  vdd iref 50u
+iref  vdd iref 10u
 
 * ------------------------------------------------------------------------------
 * Stimulus

@@ -26,7 +26,7 @@
 * Supply and reference
 * ------------------------------------------------------------------------------
 VDD   vdd   0     {vdd}
-IREF  vdd   iref  50u
+IREF  vdd   iref  10u
 XBIAS iref vbias vdd 0 weight_bias
 
 * ------------------------------------------------------------------------------

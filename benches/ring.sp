@@ -18,7 +18,7 @@
 vdd   vdd      0 {vdd}
 vctl  vctrl_src 0 {vctrl}
 rctl  vctrl_src vctrl 1k
-iref  vdd      iref 50u
+iref  vdd      iref 10u
 
 * The first clk pulse, from 0.2 to 1.4 ns, gives the pulse-mode edges. The
 * sequencer takes test_en through two falling clk edges, raises hold on the

@@ -9,7 +9,7 @@
 * Supply and bias
 * ------------------------------------------------------------------------------
 vdd   vdd  0    {vdd}
-iref  vdd  iref 50u
+iref  vdd  iref 10u
 xbias iref vbias vdd 0 weight_bias
 
 * ------------------------------------------------------------------------------
