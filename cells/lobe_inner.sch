@@ -11,27 +11,27 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=vbias}
 C {iopin.sym} -400 200 0 0 {name=p5 lab=outp}
 C {iopin.sym} -400 240 0 0 {name=p6 lab=outn}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MP W=50 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MP W=48 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=dp}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=outp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {lvt, four 12.5 um fingers, the weight-1 pair scaled to weight 0.55} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN W=50 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, six 8 um fingers, the weight-1 pair scaled by 0.6} 40 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN W=48 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l5 lab=dn}
 C {lab_pin.sym} 20 120 0 1 {name=l6 lab=outn}
 C {lab_pin.sym} 20 180 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vss}
 T {same as MP, so both data signs see the same pair} 40 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MM W=132 L=0.25 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MM W=144 L=0.25 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l9 lab=vbias}
 C {lab_pin.sym} 20 270 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=foot}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
-T {eleven 12/0.25 fingers against 20 in lobe_centre, weight 0.55 of the 0.15, 0.55, 1 taper} 40 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MS W=40 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twelve 12/0.25 fingers against 20 in lobe_centre, weight 0.6} 40 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MS W=48 L=0.15 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 450 0 0 {name=l13 lab=pn}
 C {lab_pin.sym} 20 420 0 1 {name=l14 lab=foot}
 C {lab_pin.sym} 20 480 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 450 0 1 {name=l16 lab=vss}
-T {four 10 um fingers, half the weight-1 switch} 40 440 0 0 0.2 0.2 {}
+T {six 8 um fingers, the weight-1 switch scaled by 0.6} 40 440 0 0 0.2 0.2 {}
