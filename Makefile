@@ -114,6 +114,12 @@ datasheet: $(PYTHON_STAMP)
 	@test -n "$(RUN)" || { echo "name the sign-off run: make datasheet RUN='...'"; exit 1; }
 	$(PYTHON) tools/datasheet_figures.py --run "$(RUN)"
 
+# The density of random BPSK against the FCC mask, from the same run's records
+.PHONY: fcc-plot
+fcc-plot: $(PYTHON_STAMP)
+	@test -n "$(RUN)" || { echo "name the sign-off run: make fcc-plot RUN='...'"; exit 1; }
+	$(PYTHON) tools/plot_fcc.py doc/fcc_mask.png "pulse bench, extracted core, $(RUN)"
+
 # ------------------------------------------------------------------------------
 # Datasheet curves
 # ------------------------------------------------------------------------------
