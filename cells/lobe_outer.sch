@@ -35,3 +35,9 @@ C {lab_pin.sym} 20 420 0 1 {name=l14 lab=foot}
 C {lab_pin.sym} 20 480 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 450 0 1 {name=l16 lab=vss}
 T {two 8 um fingers, the weight-1 switch scaled by 0.2} 40 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MD W=64 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l17 lab=pn}
+C {lab_pin.sym} 20 570 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 20 630 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l20 lab=vss}
+T {gate-only dummy, eight 8 um fingers, so pn carries 80 um of switch gate as in lobe_centre and every combiner sees the same load} 40 590 0 0 0.2 0.2 {}

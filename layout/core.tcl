@@ -63,6 +63,17 @@ proc switch_offset {cell} {
     return [mos_bar_offset $model $w $l $nf]
 }
 
+# The gate-only dummy MD of the lighter lobes stands right of the tail switch.
+proc has_dummy {cell} {
+    return [info exists ::lobe_dev($cell,MD)]
+}
+
+proc dummy_offset {cell} {
+    lassign [dev_size $cell MS] fx_switch
+    lassign [dev_size $cell MD] fx_dummy
+    return [expr {$fx_switch + 1.0 + $fx_dummy}]
+}
+
 # Offsets from the lobe centre: the pair's drain risers either side, the vss
 # spine on the right and the first pair gate's riser on the left
 proc pair_reach {cell} {
@@ -73,7 +84,12 @@ proc pair_reach {cell} {
 proc spine_reach {cell} {
     lassign [dev_size $cell MM] fx_mirror
     lassign [dev_size $cell MS] fx_switch
-    return [expr {max([pair_reach $cell] + 1.2, $fx_mirror + 1.2, $fx_switch + 1.2)}]
+    set reach [expr {max([pair_reach $cell] + 1.2, $fx_mirror + 1.2, $fx_switch + 1.2)}]
+    if {[has_dummy $cell]} {
+        lassign [dev_size $cell MD] fx_dummy
+        set reach [expr {max($reach, [dummy_offset $cell] + $fx_dummy + 1.2)}]
+    }
+    return $reach
 }
 
 proc gate_reach {cell} {
@@ -219,6 +235,7 @@ foreach n {0 1 2 3 4 5} cell $lobes {
     set mn [dev_place $cell MN $tag [expr {$xc + $dx}] $y_pair]
     set mm [dev_place $cell MM $tag $xc $y_mirror]
     set ms [dev_place $cell MS $tag $xc $y_switch]
+    set guarded [list $mp $mn $mm $ms]
 
     # Pair: sources inward to the tail, drains outward to the out buses.
     # Both risers run up to the top bus, so the two outputs see the same wire.
@@ -280,10 +297,23 @@ foreach n {0 1 2 3 4 5} cell $lobes {
     vwire metal3 $x_bar [expr {$y_pin - 0.6}] [comb comb$n y_p]
     via via2 $x_bar [comb comb$n y_p]
 
+    # Dummy: gate joined to the switch's pin, sources and drains to the spine.
+    # Its gate bar is on metal1, since the switch's source straps cross it on
+    # metal2 on their way to the spine.
+    if {[has_dummy $cell]} {
+        set md [dev_place $cell MD $tag [expr {$xc + [dummy_offset $cell]}] $y_switch]
+        set sd [straps $md 2]
+        straps_to $sd s $x_spine [lindex [dict get $md cols] 0]
+        straps_to $sd d $x_spine [lindex [dict get $md cols] 0]
+        lassign [gate_bar $md bottom] x_dummy y_dummy
+        hwire metal2 $x_bar $x_dummy $y_dummy 0.32
+        lappend guarded $md
+    }
+
     # Guard rings to the vss spine along their top, since every gate leaves
     # at the bottom
     set x_tie [expr {$x_spine - 0.6}]
-    foreach dev [list $mp $mn $mm $ms] {
+    foreach dev $guarded {
         set y [body_strip $dev $x_tie top]
         via via1 $x_tie $y
         hwire metal2 $x_tie $x_spine $y 0.32
