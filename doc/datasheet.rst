@@ -17,10 +17,20 @@ The pulse is synthesised by pulse combination. A voltage-controlled delay line
 makes seven falling edges spaced by one stage delay τ = 119 ps. Seven edge
 combiners built from the two-transistor A·B̄ and Ā+B gates turn each pair of
 adjacent taps into a pulse of width τ, and six of these pulses switch the
-tails of six differential pairs. The tail currents set the lobe weights (0.5,
-0.85, 1, 1, 0.85 and 0.5 of 8 mA), and the odd pairs are cross-connected, so
+tails of six differential pairs. The tail currents set the lobe weights (0.2,
+0.6, 1, 1, 0.6 and 0.2 of 9 mA), and the odd pairs are cross-connected, so
 the lobes alternate in sign. The data driver steers every pair to one side, so
 the data bit selects the polarity of the whole pulse.
+
+The taper of the weights is set by the spectrum of random BPSK. The FCC indoor
+mask allows -75.3 dBm/MHz from 0.96 to 1.61 GHz, 34 dB under its level in the
+band, and that segment meets the lower skirt of the pulse spectrum. With the
+weights 0.5, 0.85, 1 the mask held only up to 7.4 to 7.7 Mpulse/s of random
+BPSK. The weights 0.2, 0.6, 1 narrow the envelope's spectrum away from that
+segment, so the mask holds beyond the 15.6 MHz mean rate of the HRP UWB
+mandatory mode (section 4). Every lobe cell is the weight-1 cell scaled by
+whole fingers of its pair, mirror and tail switch, so the charge that each
+tail node gives up at the start of its lobe scales with the weight as well.
 
 In production test mode the delay line closes into a ring of 13 matched
 half-stages, whose period is 13 τ, and the test logic counts the ring periods
@@ -73,7 +83,7 @@ The analog block has the following pins.
      - Delay control, one setting for each corner (section 3)
    * - iref
      - input
-     - Bias reference, 50 µA drawn from vdd
+     - Bias reference, 10 µA drawn from vdd
    * - sel
      - input
      - From the sequencer. 1 closes the delay line into a ring
@@ -150,7 +160,7 @@ The block is specified over the following conditions.
      - °C
    * - Bias reference iref
      -
-     - 50
+     - 10
      -
      - µA
    * - Pulse rate
@@ -215,6 +225,17 @@ each block with its next stage. The Source column says which netlist or tool
 made each figure.
 
 .. include:: datasheet_figures.rst
+
+Random BPSK from the pulse is judged against the FCC indoor UWB mask (US Code
+of Federal Regulations, title 47, part 15, section 15.517) by fcc_rate_mhz,
+the highest mean pulse rate whose one-sided density stays under the mask in
+every 1 MHz from 0 to 20 GHz, each spectral line in the GPS bands (1164 to
+1240 MHz and 1559 to 1610 MHz) also held to -85.3 dBm on its own. It is
+computed with Bennett's formula from the +1 and -1 pulses over 3 ns from
+their own clk edges, and the power into the 100 ohm load is taken as the
+EIRP of a 0 dBi antenna. The rows fcc_mask and fcc_mask_mismatch ask at least
+15.6 Mpulse/s, the mean rate of the HRP UWB mandatory mode (IEEE 802.15.4,
+HRP UWB PHY). The density at 15.6 and 62.4 Mpulse/s is plotted in section 7.
 
 5. Production test mode
 =======================
@@ -330,7 +351,9 @@ density of the pulse train as a continuous part ``R·(E|P|² − |E P|²)`` and
 lines ``R²·|E P(kR)|²`` at multiples of R, where P is the spectrum of one pulse and the
 expectations run over the data and the jitter. The highest rate that keeps
 every 1 MHz bin under -41.3 dBm/MHz into the 100 ohm load is reported, not
-bound, as the lowest over the nominal chip and the five samples.
+bound, as the lowest over the nominal chip and the five samples. The model
+also gives fcc_rate_mhz from its own +1 and -1 pulses with the pulse bench's
+measurement, for the nominal chip and as the lowest over the five samples.
 
 .. include:: datasheet_model.rst
 

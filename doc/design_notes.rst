@@ -608,3 +608,252 @@ The output pole deck reads 855 to 909 fF on each output node of the
 extracted core between 3.1 and 4.9 GHz, with lobe 2 conducting, against the
 0.6 pF of the budget in the architecture (section 3). No row judges it, and
 the swing still meets its row.
+
+36. Random BPSK under the FCC indoor mask
+=========================================
+
+The pulse measurement now gives fcc_rate_mhz, the highest mean rate of random
+BPSK whose density stays under the FCC indoor mask, the lines in the two GPS
+bands included, from the +1 and -1 pulses over their 3 ns spans. With the
+first weights 0.5, 0.85, 1 it read 7.38, 7.70 and 7.53 Mpulse/s at tt,
+ss_cold and ff_hot, each bound by the top 1 MHz of the -75.3 dBm/MHz segment
+at 1609.5 MHz, which the lower skirt of the pulse spectrum reaches. Random
+BPSK at the 15.6 MHz mean rate of the standard's mandatory mode was therefore
+out of the mask.
+
+The model of the chip at tt, with its lobe currents scaled to each candidate
+taper, ranked the candidates first. It gave 97 to 167 Mpulse/s for 0.2, 0.6, 1
+over its nominal chip and five mismatch samples, against 6.6 to 10.9 for the
+first weights. The transistor pulse bench then judged each taper, one
+nominal run a corner with the vctrl of the last trim. The table gives the
+mirror fingers of the outer and inner lobes (20 for weight 1) and the rate
+that the pulse measurement read. Attempts 1 to 8 ran at 8 mA for weight 1
+with the 50 uA reference, and attempts 9 to 16 at 9 mA with the 10 uA
+reference (section 39). In attempts 2 to 10 the pair and switch widths of the
+lighter lobes were rounded to whole 12.5 um and 10 um fingers, and from
+attempt 11 on every lobe cell is the weight-1 cell scaled by whole fingers
+(ten pair and ten switch fingers at weight 1). Attempts 15 and 16 ran on the
+redrawn core with dp and dn crossed (section 37).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Fingers
+     - Weights
+     - tt (Mpulse/s)
+     - ss_cold (Mpulse/s)
+     - ff_hot (Mpulse/s)
+   * - 1
+     - 10, 17
+     - 0.5, 0.85, 1
+     - 7.38
+     - 7.70
+     - 7.53
+   * - 2
+     - 4, 12
+     - 0.2, 0.6, 1
+     - 78.0
+     - 52.2
+     - 100.1
+   * - 3
+     - 4, 13
+     - 0.2, 0.65, 1
+     - 
+     - 40.1
+     - 
+   * - 4
+     - 4, 11
+     - 0.2, 0.55, 1
+     - 
+     - 37.3
+     - 
+   * - 5
+     - 3, 12
+     - 0.15, 0.6, 1
+     - 
+     - 49.2
+     - 
+   * - 6
+     - 3, 10
+     - 0.15, 0.5, 1
+     - 
+     - 49.9
+     - 
+   * - 7
+     - 2, 11
+     - 0.1, 0.55, 1
+     - 
+     - 71.2
+     - 
+   * - 8
+     - 3, 11
+     - 0.15, 0.55, 1
+     - 
+     - 69.5
+     - 
+   * - 9
+     - 3, 11
+     - 0.15, 0.55, 1
+     - 30.7
+     - 49.2
+     - 30.7
+   * - 10
+     - 4, 12
+     - 0.2, 0.6, 1
+     - 53.0
+     - 37.2
+     - 73.0
+   * - 11
+     - 4, 12
+     - 0.2, 0.6, 1
+     - 58.9
+     - 42.9
+     - 80.7
+   * - 12
+     - 6, 14
+     - 0.3, 0.7, 1
+     - 22.0
+     - 16.7
+     - 26.3
+   * - 13
+     - 4, 14
+     - 0.2, 0.7, 1
+     - 16.8
+     - 14.2
+     - 18.1
+   * - 14
+     - 4, 10
+     - 0.2, 0.5, 1
+     - 22.1
+     - 33.1
+     - 21.5
+   * - 15
+     - 4, 12
+     - 0.2, 0.6, 1
+     - 95.6
+     - 78.4
+     - 122.2
+   * - 16
+     - 4, 12
+     - 0.2, 0.6, 1
+     - 102.5
+     - 79.0
+     - 118.0
+
+Attempt 8 looked best at ss_cold alone, but attempt 9 showed that the same
+taper fills the skirt at tt and ff_hot, so the corners are judged together
+from there on. Ten mismatch samples of attempt 8 at ss_cold gave 23.6 to
+106.7 Mpulse/s against 69.5 on the nominal chip, so mismatch of the lobe
+areas sets the worst chip. A tap that moves in time widens one lobe and
+narrows its neighbour of the other sign, which leaves a net area and fills
+the spectrum's low-frequency null.
+
+Attempt 11 against attempt 10 shows the cause of the rest. When the tail
+switch closes, each tail node falls from about 1.67 V to its operating
+level and gives its charge to the pair, so every lobe starts with a short
+spike of its own sign. With the pair and switch widths rounded, that charge
+did not scale with the lobe current, and the spikes left a broad net area.
+Scaling every device of a lobe cell by whole fingers of one weight-1 cell
+made the spikes scale with the weights. Attempt 16 keeps the chosen taper
+with 8 um pair fingers, 80 um at weight 1, to lighten the output nodes
+(section 38). The model's ranking of the tapers held on the transistors,
+but its rates were about twice as high, since it scaled the measured lobe
+currents of the first cells, which scales their spikes with the weights
+too.
+
+37. Data lines crossed in the drawn core
+========================================
+
+The dp and dn buses ran the length of the lobe row beside outp and outn, so
+dp coupled 20.3 fF into outp and 4.7 fF into outn and dn the reverse
+(section 27). The buses are now redrawn. outp and outn run just above the
+pairs and dp and dn just below them, so the pair row stands between the two
+groups, and dp and dn swap tracks at the middle of the row, where the gap
+between comb2 and comb3 was cut from 58 um to the 2 um that the crossover
+needs. The buses are 108 um long against 178 um before. The extracted core
+now couples 3.3, 3.2, 3.1 and 2.9 fF from dp to outp, dp to outn, dn to outp
+and dn to outn, and the difference between the two data lines is under
+0.01 fF. On the same cells the nominal sum of the pulse bench at tt fell from
+7.53 to 0.42 %.
+
+38. Output nodes and swing
+==========================
+
+The output-pole run of the model read 855 to 909 fF on each output node of
+the extracted core, pad included, against 600 fF, and vpp_diff was 0.552 V at
+ff_hot against the 0.6 V stretch row. Three changes were made. The pairs now
+scale with the weights, which took 1.0 fF for each micron of pair width off
+each node (884 to 716 fF at tt). The out buses were redrawn beside the pairs
+and 3 um apart, the crossover shortened them from 178 to 108 um, and each
+pair got one drain and one source strap in place of two (716 to 675 fF). The
+pair fingers were then narrowed from 12.5 to 8 um, 80 um at weight 1, which
+keeps the tail at 0.49 V at ss_cold.
+
+Removing groups of extracted capacitors from the output-pole run, with the
+cells of the second step, shows where the capacitance sits. With no wiring at
+all each node reads 556 fF, which is the 0.2 pF pad and the six pair drains
+with their overlap. Of the wiring, 76 fF is between the pair drains and the
+tail, mostly the metal1 and local interconnect between adjacent drain and
+source columns inside the kit's generated device, 16 fF is between outp and
+outn, 7 fF to dp and dn and 19 fF to vss. Thinning the generator's metal1 on
+the columns would add up to 0.2 V of drop along the fingers, so it was left.
+Note that Magic extracts no capacitance from the poly bodies of the load
+resistors (600 um2 a side), and the kit's resistor model holds none, so the
+real nodes carry more than these figures by the bodies' capacitance to the
+substrate, which is not estimated here.
+
+The output pole costs the pulse only 5 to 8 % of its swing, since the lobes
+are flat for about 80 ps, so the swing was raised by the current. Weight 1
+now carries 9 mA, and 2·I·Z rises by 12.5 %. At ss_cold, with R_D 10 % high,
+the conducting drain falls to 0.78 V and the tail of a weight-1 lobe to
+0.49 V, against the 0.4 V of the headroom_tail row.
+
+39. Reference at 10 uA
+======================
+
+The energy bench gave 37.2 pJ a pulse at tt, of which 9 pJ was the 50 uA
+reference drawn from vdd over the 100 ns between pulses. The reference is the
+bench's ideal source, so no switch on the chip can save that charge. The
+reference is now 10 uA, and the mirror ratio rose from 8 to 45 for each
+12/0.25 um mirror finger, which carries 450 uA at 9 mA for weight 1.
+
+A stack of short fingers in series alone drifted by 3 to 7 % over the corners,
+and narrow fingers in parallel drifted the other way, so the reference is
+eight stages in series of two 1.53/0.25 um fingers each. That mix keeps a
+weight-1 lobe at 9.00, 9.02 and 9.02 mA at tt, ss_cold and ff_hot. Its
+6 um2 of gate gives a lobe-current sigma of 0.74 % over 30 samples of the
+lobe cell bench at tt, against 1.6 % for the four fingers before. The switch
+replica now holds 88 fingers of 7.5 um in series at 10 uA, so the reference's
+source sits within 1.5 mV of a weight-1 lobe's foot. Fingers under 7 um fall
+in another model bin and missed the foot by up to 10 % at ff_hot.
+
+With 144 pF of decoupling, vbias was still 0.7 to 0.9 mV low 100 ns after a
+pulse, against 0.6 to 0.8 mV with the 50 uA reference. After a pulse the
+lobes' feet stay low for microseconds and hold charge on the mirror gates,
+which the 10 uA diode returns with a time constant of about 4 us. The
+decoupling was doubled to about 290 pF (20 devices of 960/2 um), which brings
+the offset at the next pulse to 0.36 to 0.47 mV and keeps it there over a
+train of ten pulses. The kick during a pulse is 1.1 to 1.5 mV downward. The
+noise on vbias, an estimate from .noise at tt with one weight-1 lobe
+conducting, fell from 15.1 to 7.3 uV rms between 1 kHz and 10 GHz. From a
+cold start vbias takes about 63 us to settle within 0.5 mV at tt, against
+6.5 us before. The bias cell holds 125 devices against 49, which costs about
+12 % more CPU time in every bench that holds it.
+
+40. Equal loads on the pulse buffers
+====================================
+
+Scaling the tail switches with the weights left the pulse buffers of lobes
+0, 1, 4 and 5 with 16 and 48 um of switch gate against 80 um for lobes 2 and
+3. In a sign-off run of the tree committed as 6b40668, the combiner's
+mismatch run at ss_cold missed pulse_gap_1 (10.15 ps) and pulse_gap_3
+(-10.15 ps) on one and two samples, and pulse_gap_4 on seven (-11.55 ps).
+The outer and inner lobe cells now carry a gate-only dummy nfet_01v8 (64 and
+32 um, source and drain on vss) on their pulse line, so every buffer drives
+80 um. The nominal widths at
+ss_cold then lie between 117.5 and 119.3 ps, and every gap row with mismatch
+is met (worst 7.75 ps). The width rows with mismatch keep their spread,
+since the line's mismatch sets it, and pulse_width_4 with mismatch, met at
+128.4 ps in the last landed run, now has two of 30 samples below 109.5 ps
+(108.6 ps).

@@ -330,3 +330,149 @@ below were raised against the first revision and are fixed as stated.
      - The constraints stop the flow when the buffers are missing after
        the floorplan, and the report reader requires the three clocks.
      - Unit tests of the report reader.
+
+6. Findings on the signed-off generator
+=======================================
+
+The run of .ci/run on a clean clone of commit 113c6b7 met every row of the
+specification with the core extracted. That run was read as a design review:
+its netlists, its pulse records at every corner and sample, the model's
+figures, the datasheet and the layout. The findings below go beyond the
+specification's rows and are held by the project's own rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR32
+     - Random BPSK from the pulse stays under the FCC indoor mask only up to
+       7.4 to 7.7 Mpulse/s on the nominal circuit and 3.8 Mpulse/s in the
+       worst sample, bound by -75.3 dBm/MHz below 1.61 GHz.
+     - serious
+     - Lobe weights 0.15, 0.55, 1, chosen with the model and judged on the
+       transistor records (design notes, section 36).
+     - The pulse bench prints fcc_rate_mhz at every corner and sample. Rows
+       fcc_mask and fcc_mask_mismatch (at least 15.6 Mpulse/s), fault
+       fault_taper. The model prints the same figure.
+   * - DR33
+     - The drawn dp line couples 21.5 fF into outp and 5.9 fF into outn,
+       and dn the reverse, so each data edge puts a 21 mV glitch on the
+       antenna and the sum reads 5 to 9 %.
+     - serious
+     - dp and dn cross at the middle of the lobe row, so each couples
+       equally into both outputs (design notes, section 37).
+     - Rows bpsk_sum and sum_margin (at most 3 %) with 30 samples at every
+       corner, and the sum over 16 samples at ff_hot_passives_high in the
+       crossings.
+   * - DR34
+     - Each output node carries 855 to 909 fF against its 0.6 pF budget,
+       and vpp reads 0.552 V against the 0.6 V stretch row.
+     - moderate
+     - Narrower pairs for the lighter lobes and a shorter drawing of the
+       output wiring (design notes, section 38).
+     - c_out_ff of the model bench at every corner, row vpp_stretch.
+   * - DR35
+     - 37.2 pJ a pulse at tt against 40 pJ, 9 pJ of it in the 50 uA
+       reference.
+     - moderate
+     - A 10 uA reference at a mirror ratio of 45, and the lighter taper
+       (design notes, section 39).
+     - Rows energy and energy_margin (at most 30 pJ at tt). The energy
+       bench prints pulse_pj at every corner.
+   * - DR36
+     - In a burst at 499.2 MHz the data edge at the falling clk edge reaches
+       the pairs at the end of lobe 5.
+     - serious
+     - Not yet fixed. Data is to be retimed inside the generator (Pulse
+       generator architecture, section 8.3).
+     - The burst bench, not built yet. The item stands in signoff/pending.
+   * - DR37
+     - Only the core is drawn, so the line, taps, bias and data driver
+       carry wire estimates, and a straight line would put the loop's
+       return wire on one half-stage only.
+     - serious
+     - Not yet fixed. The whole generator is to be drawn with the line
+       folded (Pulse generator architecture, section 8.4).
+     - The drawn generator's configuration, not built yet. The item stands
+       in signoff/pending.
+   * - DR38
+     - The run took 189 CPU-minutes, which puts a machine with 2 cores at
+       about 102 minutes against the 100-minute budget.
+     - moderate
+     - CPU time of each bench held to the budget and recorded.
+     - CPU time of every bench in the design notes (section 30) and the
+       time that .ci/run prints.
+
+7. Findings on the plan beyond the specification
+================================================
+
+The plan of this work (Pulse generator architecture, section 8) was reviewed
+in the same way before any circuit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR39
+     - The GPS bands (1164 to 1240 and 1559 to 1610 MHz) are limited to
+       -85.3 dBm in any bandwidth of 1 kHz or more, so a single line of
+       Bennett's formula there can fail while a 1 MHz mask check passes.
+     - serious
+     - Every line in the GPS bands is judged on its own against -85.3 dBm,
+       on the 3 ns spans of the spectral rows. The data-edge glitch, outside
+       those spans, is removed at its cause (DR33).
+     - Unit tests of the mask measurement with a record whose only excess
+       is one GPS line. Rows fcc_mask and fcc_mask_mismatch.
+   * - DR40
+     - A burst bench with one burst and its negation after the same lead-in
+       gives the two bursts different histories.
+     - serious
+     - Bursts c, -c, c, -c at equal spacing, the third and fourth judged.
+     - The burst bench, not built yet.
+   * - DR41
+     - A burst bench at the pulse bench's step settings with a microsecond
+       of idle, on the whole extracted generator, would break the CPU
+       budget.
+     - serious
+     - Burst energy from one burst plus the idle current over the gap, and
+       the decoupling drawn as a few wide fingers.
+     - The burst bench, not built yet. CPU time in the design notes.
+   * - DR42
+     - Listing only a drawn top would hide the core's layout from the block
+       benches and the model's block runs.
+     - moderate
+     - The drawn blocks are listed as leaf cells, or their benches run in
+       configurations that list them.
+     - The drawn generator's configuration, not built yet. Today the core
+       is the listed cell and signoff's notes name no drawn block as a
+       schematic.
+   * - DR43
+     - Per-chip figures from the pulse bench's 20 ns window and 3 ns span
+       would hold the next chips of a burst.
+     - moderate
+     - One chip period a window, and the spectral span ended before the
+       next chip's first lobe.
+     - The burst bench's post script and its tests, not built yet.
+   * - DR44
+     - A bias that sleeps between pulses cannot lower the counted energy,
+       since the bench's reference is an ideal source from vdd.
+     - moderate
+     - No sleeping bias. The reference is 10 uA at a ratio of 45.
+     - Rows energy and energy_margin.
+   * - DR45
+     - The output pole takes only 5 to 8 % of the swing in the time domain,
+       so bringing the nodes to 0.6 pF cannot reach 0.6 V at 8 mA.
+     - moderate
+     - 9 mA at weight 1, with the tail's headroom at ss_cold rechecked.
+     - Rows vpp_stretch and headroom_tail at every corner, row lobe_current
+       (8.1 to 9.9 mA).

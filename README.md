@@ -9,8 +9,10 @@ The pulse is synthesised by pulse combination. A voltage-controlled delay line
 makes seven edges spaced by one stage delay (119 ps). Two-transistor A·B̄ and
 Ā+B combiners turn adjacent taps into six short pulses, which switch the tails
 of six cross-connected differential pairs. The tail currents set the lobe
-weights (0.5, 0.85, 1, 1, 0.85, 0.5 of 8 mA), and the data bit chooses which
+weights (0.2, 0.6, 1, 1, 0.6, 0.2 of 9 mA), and the data bit chooses which
 side of every pair conducts, so the -1 pulse is the mirror of the +1 pulse.
+The taper keeps random BPSK at the standard's mean pulse rates under the FCC
+indoor mask.
 In production test mode the line closes into a ring whose period the test
 logic counts against a tester clock.
 
@@ -101,6 +103,7 @@ The Makefile builds and checks everything from source. `make pulse` and
 | `make curves` | Runs the delay cell and ringtest benches over vctrl and plots doc/tau_vctrl.png and doc/ring_count.png |
 | `make crossings` | Trims vctrl and runs each block's bench once at the crossing corners of crossings/crossings.toml |
 | `make layout-png` | Draws doc/core_layout.png from the built layout |
+| `make fcc-plot RUN=...` | Plots the density of random BPSK at 15.6 and 62.4 Mpulse/s against the FCC indoor mask to doc/fcc_mask.png from the last sign-off run's pulse records |
 | `make datasheet RUN=...` | Writes the datasheet's tables of characteristics from the last `signoff run signoff/pulsegen.toml`, naming that run |
 
 ## 4. Tools
