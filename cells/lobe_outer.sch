@@ -16,7 +16,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=dp}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=outp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {lvt, two 8 um fingers. Every lobe cell is the weight-1 cell scaled by its finger counts, so the charge of each tail node at the pulse start scales with the weight too} 40 -10 0 0 0.2 0.2 {}
+T {lvt, two 8 um fingers. Every lobe cell is the weight-1 cell scaled by its finger counts, so each tail node's capacitance, which shapes the lobe's edges, scales with the weight too} 40 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN W=16 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l5 lab=dn}
 C {lab_pin.sym} 20 120 0 1 {name=l6 lab=outn}

@@ -146,6 +146,48 @@ benches. The sum is the nominal circuit's, without mismatch.
      - 8.08
      - 1.0 / 3.2
 
+The figures above are those of the core before its data lines were crossed
+and the lobes were tapered to 0.2, 0.6, 1 (design notes, sections 36 to 40),
+and the block benches have not been run again at the crossings since.
+
+Sum with mismatch at the worst crossing
+---------------------------------------
+
+The sum of the +1 and -1 pulses was worst at ff_hot_passives_high, so the
+pulse bench was run there with 16 mismatch samples on the tree committed as
+105eda2 (crossed data lines, tapered and scaled lobe cells), with the
+delay control found there by the trim search (``python3 tools/vctrl_search.py
+--config crossings/crossings.toml --corners ff_hot_passives_high``, 0.7948 V
+for a peak of 3994 MHz) and given by
+``signoff sim crossings/crossings.toml pulse --corner ff_hot_passives_high
+--samples 16 --at vctrl=0.7948``. The table gives its figures next to those of
+the run before the crossover, which had 9.2 to 9.5 % over the same 16
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - 16 samples
+     - Limit
+   * - sum_pct (%)
+     - 0.59
+     - 0.38 to 1.51
+     - at most 3 (sum_margin), 10 (bpsk_sum)
+   * - vpp_diff (V)
+     - 0.627
+     - 0.618 to 0.635
+     - at least 0.6 (vpp_stretch)
+   * - fcc_rate_mhz (Mpulse/s)
+     - 149.8
+     - 30.6 to 149.6
+     - at least 15.6 (fcc_mask)
+   * - fpeak_ghz
+     - 3.993
+     - 3.928 to 4.061
+     - 3.7 to 4.3
+
 3. Misses
 =========
 
@@ -162,8 +204,10 @@ list.
 - At ff_cold_high the delay cell bench did not finish within the 30-minute
   limit of a run, since its operating point failed and the transient
   operating point did not converge. Its figures there are missing.
-- The nominal sum reaches 9.3 % at ff_hot_passives_high and 8.8 % at
-  ff_cold_high. It is mostly the data edge coupled into the outputs (design
-  notes, section 27), and leaves little margin for mismatch at those
-  crossings.
-- vpp_stretch is printed only and missed everywhere but ff_cold_high.
+- In the first runs the nominal sum reached 9.3 % at ff_hot_passives_high
+  and 8.8 % at ff_cold_high, mostly from the data edge coupled into the
+  outputs (design notes, section 27). With the data lines crossed it is 0.59 %
+  on the nominal circuit and 1.51 % at most over 16 samples at
+  ff_hot_passives_high (section 2).
+- vpp_stretch was missed everywhere but ff_cold_high in the first runs. At
+  ff_hot_passives_high it is now met (0.627 V).

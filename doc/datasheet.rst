@@ -29,8 +29,9 @@ weights 0.5, 0.85, 1 the mask held only up to 7.4 to 7.7 Mpulse/s of random
 BPSK. The weights 0.2, 0.6, 1 narrow the envelope's spectrum away from that
 segment, so the mask holds beyond the 15.6 MHz mean rate of the HRP UWB
 mandatory mode (section 4). Every lobe cell is the weight-1 cell scaled by
-whole fingers of its pair, mirror and tail switch, so the charge that each
-tail node gives up at the start of its lobe scales with the weight as well.
+whole fingers of its pair, mirror and tail switch, so the capacitance of
+each tail node, which shapes the edges of its lobe, scales with the weight
+as well.
 
 In production test mode the delay line closes into a ring of 13 matched
 half-stages, whose period is 13 τ, and the test logic counts the ring periods
@@ -198,19 +199,19 @@ trim is applied.
      - 1.80
      - 27
      - typical
-     - 0.8606
+     - 0.8647
    * - ss_cold
      - ss
      - 1.62
      - -40
      - high
-     - 1.1022
+     - 1.1275
    * - ff_hot
      - ff
      - 1.98
      - 85
      - low
-     - 0.7854
+     - 0.7903
 
 4. Characteristics
 ==================
@@ -365,6 +366,15 @@ on the extracted core, are shown below (``make pulse``, tools/plot_pulse.py).
 
 .. image:: pulse.png
 
+The density of random BPSK at mean rates of 15.6 and 62.4 Mpulse/s against
+the FCC indoor mask, from the nominal pulse records of the same sign-off run
+at the three corners, is shown below (``make fcc-plot``, tools/plot_fcc.py).
+Each 1 MHz segment holds the continuous part and the lines of Bennett's
+formula that fall in it, and the lines in the GPS bands are marked against
+their own -85.3 dBm.
+
+.. image:: fcc_mask.png
+
 The stage delay against vctrl, from the delay cell bench at the three corners
 (``make curves``, tools/curves.py), is shown below. The fast corner's curve
 is taken at ff_hot, since the bench's operating point fails at ff, -40 °C and
@@ -399,19 +409,20 @@ and recorded attempts.
      - 112.6 ps at ss_cold against 95 ps. τ = 119 ps is still reached at
        every locked corner.
    * - tap_edge
-     - Tap rise 37.9 ps at ss_cold on the extracted core against 30 ps,
+     - Tap rise 34.6 ps at ss_cold on the extracted core against 30 ps,
        from the drawn tap wiring.
-   * - pulse_width_0 to 3 and 5 with mismatch
-     - 3 to 7 of 30 samples at ss_cold outside 109.5 to 128.5 ps (104.4 to
-       135.9 ps), since one tap moving in time widens one pulse and narrows
+   * - pulse_width_0 to 5 with mismatch
+     - 1 to 5 of 30 samples at ss_cold outside 109.5 to 128.5 ps (103.1 to
+       133.0 ps), since one tap moving in time widens one pulse and narrows
        the next.
-   * - pulse_gap_4 with mismatch
-     - One of 30 samples at ss_cold overlaps by 10.12 ps against 10 ps.
+   * - output_cap
+     - 614 to 658 fF on each output node, pad included, against 600 fF. The
+       six pair drains and the 0.2 pF pad hold 556 fF of it.
 
 At the crossing corners outside the locked set, in the runs given in
-Crossings, section 3, the tap fall reaches 35.6 ps and the dp and dn edges
-part by up to 7.4 ps, and the delay cell bench does not converge at ff,
--40 °C, 1.98 V. The drawn dp and dn lines couple unequally into outp and
-outn, so each data edge at the falling clk edge puts a glitch of about 21 mV
-on the output (design notes, section 27), which makes most of the 5 to 9 %
-nominal sum of the +1 and -1 pulses.
+Crossings, sections 2 and 3, the tap fall reaches 35.6 ps and the dp and dn
+edges part by up to 7.4 ps, and the delay cell bench does not converge at ff,
+-40 °C, 1.98 V. Those block runs were made before the core was redrawn and
+tapered. The block is drawn only in its core, so the delay line, the bias and
+the data driver carry estimated wire loads, and data must still be changed at
+the falling clk edge, which bursts at 499.2 Mpulse/s do not allow.

@@ -740,6 +740,32 @@ redrawn core with dp and dn crossed (section 37).
      - 102.5
      - 79.0
      - 118.0
+   * - 17
+     - 4, 12
+     - 0.2, 0.6, 1
+     - 129.8
+     - 135.2
+     - 137.7
+
+Attempt 17 adds the equal switch-gate loads of section 40 and the trim that
+followed them, and its figures are those of the run of .ci/run on a clean
+clone of commit 0cfe1a9. There the content from 0.96 to 1.61 GHz no longer
+binds on the nominal chip, since every corner is bound by the top of the
+-51.3 dBm/MHz segment at 3099.5 MHz, so the standard's highest mean rate of
+62.4 Mpulse/s is held with about twice its rate in hand. Over the 30 mismatch
+samples of each corner the lowest rates are 22.4, 16.0 and 29.9 Mpulse/s at
+tt, ss_cold and ff_hot, so 15.6 Mpulse/s holds in every sample and 62.4 in
+most but not all. At ss_cold the worst sample is bound at 962.5 MHz by its
+continuous density, since its lobe areas part by tap timing and leave a net
+area of opposite sign in the +1 and -1 pulses. At tt and ff_hot the worst
+samples are bound by a line at 1164 MHz in the lower GPS band. There the
++1 and -1 pulses share a common part that follows the dip of the output's
+common mode during the pulse, which the mismatch of the two load resistors
+turns into a differential one. Load resistors of twice the area, tried by
+hand on the worst ss_cold sample of an earlier run, cut that common part by
+a third and its sum from 1.55 to 1.13 %, but moved its rate only from 13.6
+to 13.7 Mpulse/s, since that sample is bound by the continuous part, so the
+resistors were left at their size.
 
 Attempt 8 looked best at ss_cold alone, but attempt 9 showed that the same
 taper fills the skirt at tt and ff_hot, so the corners are judged together
@@ -749,18 +775,19 @@ areas sets the worst chip. A tap that moves in time widens one lobe and
 narrows its neighbour of the other sign, which leaves a net area and fills
 the spectrum's low-frequency null.
 
-Attempt 11 against attempt 10 shows the cause of the rest. When the tail
-switch closes, each tail node falls from about 1.67 V to its operating
-level and gives its charge to the pair, so every lobe starts with a short
-spike of its own sign. With the pair and switch widths rounded, that charge
-did not scale with the lobe current, and the spikes left a broad net area.
-Scaling every device of a lobe cell by whole fingers of one weight-1 cell
-made the spikes scale with the weights. Attempt 16 keeps the chosen taper
-with 8 um pair fingers, 80 um at weight 1, to lighten the output nodes
-(section 38). The model's ranking of the tapers held on the transistors,
-but its rates were about twice as high, since it scaled the measured lobe
-currents of the first cells, which scales their spikes with the weights
-too.
+Attempt 11 against attempt 10 shows a second cause. Each tail node rests
+near 1.67 V and swings to its operating level at every lobe, and its
+capacitance, set by the pair, mirror and switch, shapes the start and the end
+of the lobe current. With the pair and switch widths rounded, that shaping
+did not scale with the lobe current, so the lobes' areas and edges parted
+from the weights. Scaling every device of a lobe cell by whole fingers of one
+weight-1 cell makes them scale together, which raised the rate by 11 to 16 %.
+The redrawn core then raised it by 50 to 80 % (attempt 15 against 11), for a
+reason that was not isolated. Attempt 16 keeps the chosen taper with 8 um
+pair fingers, 80 um at weight 1, to lighten the output nodes (section 38).
+The model's ranking of the tapers held on the transistors, but its rates
+were about twice as high, since it scaled the measured currents of the first
+cells, whose edges then follow the weights by construction.
 
 37. Data lines crossed in the drawn core
 ========================================
@@ -805,9 +832,12 @@ substrate, which is not estimated here.
 
 The output pole costs the pulse only 5 to 8 % of its swing, since the lobes
 are flat for about 80 ps, so the swing was raised by the current. Weight 1
-now carries 9 mA, and 2·I·Z rises by 12.5 %. At ss_cold, with R_D 10 % high,
-the conducting drain falls to 0.78 V and the tail of a weight-1 lobe to
-0.49 V, against the 0.4 V of the headroom_tail row.
+now carries 9 mA, and 2·I·Z rises by 12.5 %. In the run of .ci/run on a
+clean clone of commit 0cfe1a9 the output-pole run read 632, 658 and 614 fF at
+tt, ss_cold and ff_hot, still over the 600 fF budget, and vpp_diff was 0.659,
+0.686 and 0.639 V, so the stretch row is met at every corner. At ss_cold,
+with R_D 10 % high, the tail of a weight-1 lobe falls to 0.49 V against the
+0.4 V of the headroom_tail row.
 
 39. Reference at 10 uA
 ======================
@@ -838,8 +868,11 @@ train of ten pulses. The kick during a pulse is 1.1 to 1.5 mV downward. The
 noise on vbias, an estimate from .noise at tt with one weight-1 lobe
 conducting, fell from 15.1 to 7.3 uV rms between 1 kHz and 10 GHz. From a
 cold start vbias takes about 63 us to settle within 0.5 mV at tt, against
-6.5 us before. The bias cell holds 125 devices against 49, which costs about
-12 % more CPU time in every bench that holds it.
+6.5 us before. The bias cell holds 125 devices against 49, and one energy bench
+run at tt took 74.8 s of CPU against 67.0 s with the earlier cell. With the taper of section 36
+as well, the energy bench gave 28.5 pJ a pulse at tt in the run of .ci/run
+on a clean clone of commit 0cfe1a9, against 30 pJ in the energy_margin row,
+and 21.7 and 44.7 pJ at ss_cold and ff_hot, where no row applies.
 
 40. Equal loads on the pulse buffers
 ====================================
@@ -851,9 +884,122 @@ mismatch run at ss_cold missed pulse_gap_1 (10.15 ps) and pulse_gap_3
 (-10.15 ps) on one and two samples, and pulse_gap_4 on seven (-11.55 ps).
 The outer and inner lobe cells now carry a gate-only dummy nfet_01v8 (64 and
 32 um, source and drain on vss) on their pulse line, so every buffer drives
-80 um. The nominal widths at
-ss_cold then lie between 117.5 and 119.3 ps, and every gap row with mismatch
-is met (worst 7.75 ps). The width rows with mismatch keep their spread,
-since the line's mismatch sets it, and pulse_width_4 with mismatch, met at
-128.4 ps in the last landed run, now has two of 30 samples below 109.5 ps
-(108.6 ps).
+80 um. In the run of .ci/run on a
+clean clone of commit 0cfe1a9 the nominal widths at ss_cold lie between
+117.8 and 119.7 ps, and every gap row with mismatch is met (-4.9 to 7.6 ps).
+The width rows with mismatch keep their spread, since the line's mismatch
+sets it, and pulse_width_4 with mismatch, met at 128.4 ps in the last landed
+run, now has one of 30 samples below 109.5 ps (108.8 ps).
+
+41. Mask figure of the model and CPU time
+=========================================
+
+The model gives fcc_rate_mhz from its own +1 and -1 pulses with the pulse
+measurement's code. The table compares it with the pulse bench's nominal
+record at each corner, both from the run of .ci/run on a clean clone of
+commit 0cfe1a9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pulse bench (Mpulse/s)
+     - Bound (MHz)
+     - Model (Mpulse/s)
+     - Bound (MHz)
+     - Model, worst of five samples (Mpulse/s)
+   * - tt
+     - 129.8
+     - 3099.5
+     - 117.5
+     - 3054.5
+     - 117.5
+   * - ss_cold
+     - 135.2
+     - 3099.5
+     - 126.4
+     - 3034.5
+     - 48.7
+   * - ff_hot
+     - 137.7
+     - 3099.5
+     - 114.0
+     - 3078.5
+     - 114.0
+
+Both are bound in the 1.99 to 3.1 GHz segment and agree within 13 %. The
+model's trapezoidal lobes hold a little more energy below 3.1 GHz than the
+transistor lobes. Its five mismatch samples vary the combiner and the lobe
+cells only, while the pulse bench's 30 samples also vary the line and the
+loads, so the model's worst sample does not stand in for the mismatch rows.
+
+The same run took 1463 s on 8 cores, and its child processes used 171.6
+minutes of CPU. Half of that plus the longest run (a ringtest run of 558 s)
+gives 95 minutes for a machine with 2 cores, within the 100-minute budget.
+The table gives the ngspice analysis time of each bench in that run, with
+eight runs at once, and the CPU time that the model bench prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Mean (s)
+     - Longest (s)
+     - Sum (s)
+   * - pulse (extracted core)
+     - 93
+     - 62
+     - 81
+     - 5773
+   * - ringtest (extracted core)
+     - 3
+     - 522
+     - 558
+     - 1566
+   * - exit (extracted core)
+     - 3
+     - 187
+     - 196
+     - 562
+   * - combiner (extracted core)
+     - 33
+     - 13
+     - 17
+     - 418
+   * - energy (extracted core)
+     - 3
+     - 95
+     - 99
+     - 284
+   * - ring
+     - 3
+     - 60
+     - 71
+     - 180
+   * - delay_cell
+     - 3
+     - 43
+     - 47
+     - 128
+   * - lobe_cell
+     - 3
+     - 9
+     - 9
+     - 27
+   * - model, block runs (command, its own CPU)
+     - 3
+     - 134
+     - 157
+     - 403
+   * - model, its pulse run
+     - 3
+     - 58
+     - 60
+     - 175
+
+The pulse run rose from 52 s a run in the last recorded run to 62 s. Single
+runs at tt on one tree while designing took 39 s with the first cells, 43 s
+with the taper and 54 s with the 10 uA bias as well, but runs of one tree
+differed by up to 10 % with the load of the machine, so no single change is
+named as the cause.

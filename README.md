@@ -55,7 +55,7 @@ The table gives every figure at its worst corner over tt (1.80 V, 27 °C),
 ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C), each with the delay
 control that `make vctrl` found there. The figures were printed by
 `signoff run signoff/pulsegen.toml` in the run of .ci/run on a clean clone of
-commit abb3057 on 2026-12-22. Pulse, energy, ring and exit figures are from
+commit 0cfe1a9 on 2026-12-22. Pulse, energy, ring and exit figures are from
 the whole circuit with the core extracted from its drawn layout (combiners,
 lobe cells and load resistors) and the delay line, bias and data driver as
 schematics with estimated wire loads. The datasheet gives every row at every
@@ -64,27 +64,30 @@ corner. Open rows and their reasons are in signoff/pending.
 | Figure | Worst value | Limit | Row | Source |
 |---|---|---|---|---|
 | Lobes, alternating and inverting with data | 6 at every corner and in all 90 mismatch samples | exactly 6 | function_tt, function, met | extracted core |
-| Differential output vpp_diff | 0.552 V (ff_hot) | at least 0.4 V | vpp, met | extracted core |
-| Differential output, stretch | 0.552 V (ff_hot) | at least 0.6 V | vpp_stretch, printed only | extracted core |
+| Differential output vpp_diff | 0.639 V (ff_hot) | at least 0.4 V | vpp, met | extracted core |
+| Differential output, stretch | 0.639 V (ff_hot) | at least 0.6 V | vpp_stretch, met (printed only) | extracted core |
 | Spectral peak fpeak_ghz | 3.994 to 3.995 GHz | 3.7 to 4.3 GHz | fpeak, met | extracted core |
-| Bandwidth at -10 dB bw10_mhz | 2329 MHz (ss_cold) | at least 500 MHz | bw10, met | extracted core |
-| Energy within 3.1 to 4.9 GHz inband_pct | 86.7 % (ff_hot) | at least 70 % | inband, met | extracted core |
-| Sum of +1 and -1 pulses sum_pct, 30 mismatch samples a corner | 8.69 % (ff_hot, sample 4) | at most 10 % | bpsk_sum, met | extracted core |
-| Energy per pulse at 10 Mpulse/s pulse_pj | 37.2 pJ (tt) | at most 40 pJ | energy, met | extracted core |
-| Ring count against pulse-mode delay delay_error_pct | 0.99 % (ff_hot) | at most 5 % | ring_delay, met | extracted core |
-| Spectral peak of the model against the transistors | 0.45 % (ss_cold) | at most 3 % | model_fpeak, met | model |
-| Highest random-BPSK rate under -41.3 dBm/MHz | 303 MHz (ss_cold) | reported | printed by the model bench | model |
+| Bandwidth at -10 dB bw10_mhz | 2918 MHz (ff_hot) | at least 500 MHz | bw10, met | extracted core |
+| Energy within 3.1 to 4.9 GHz inband_pct | 79.6 % (ff_hot) | at least 70 % | inband, met | extracted core |
+| Sum of +1 and -1 pulses sum_pct, 30 mismatch samples a corner | 2.27 % (ff_hot, sample 24) | at most 10 %, and 3 % | bpsk_sum, sum_margin, met | extracted core |
+| Energy per pulse at 10 Mpulse/s pulse_pj | 28.5 pJ (tt) | at most 40 pJ, and 30 pJ | energy, energy_margin, met | extracted core |
+| Highest random-BPSK rate under the FCC indoor mask fcc_rate_mhz | 129.8 Mpulse/s nominal (tt), 16.0 Mpulse/s over 90 samples (ss_cold, sample 27) | at least 15.6 Mpulse/s | fcc_mask, fcc_mask_mismatch, met | extracted core |
+| Capacitance of each output node, pad included | 658 fF (ss_cold) | at most 600 fF | output_cap, open | model's run of the extracted core |
+| Ring count against pulse-mode delay delay_error_pct | 0.60 % (ff_hot) | at most 5 % | ring_delay, met | extracted core |
+| Spectral peak of the model against the transistors | 0.30 % (ss_cold) | at most 3 % | model_fpeak, met | model |
+| Highest random-BPSK rate under -41.3 dBm/MHz | 358 MHz (ss_cold) | reported | printed by the model bench | model |
 | Logic bench failures, unknown outputs after reset | 0 of 645 checks, 0 in 104 steps | 0 | logic_bench, logic_reset, met | Icarus |
 | Stock flow at ring_clk 1.5 ns with a 5 % derate | setup 0.072 ns (slow), hold 0.173 ns (fast), 0 route violations | at least 0 ns, no violation | flow_*, met | OpenROAD |
 | Lobes after leaving test mode before the next rising clk edge | 0 with clk high and with clk low | none | test_mode_exit_clk_high, _low, met | extracted core |
 
-Most of the sum comes from the data edge at the falling clk edge, which the
-drawn dp and dn lines couple unequally into outp and outn (design notes,
-section 27). The drawn core on its own is judged by `signoff run
-signoff/core.toml`, which passes with zero DRC errors, an LVS match and a
-swing of 0.52 to 0.58 V on the extracted core over the three corners. The
-pulses and spectra at the three corners are plotted in doc/pulse.png
-(make pulse), and the drawn core in doc/core_layout.png (make layout-png).
+dp and dn cross at the middle of the lobe row, so each data edge couples
+equally into outp and outn and the sum stays small (design notes, section
+37). The drawn core on its own is judged by `signoff run signoff/core.toml`,
+which passes with zero DRC errors, an LVS match and a swing of 0.615 to
+0.682 V on the extracted core over the three corners. The pulses and spectra
+at the three corners are plotted in doc/pulse.png (make pulse), the density of
+random BPSK against the FCC mask in doc/fcc_mask.png (make fcc-plot), and
+the drawn core in doc/core_layout.png (make layout-png).
 
 ## 3. Commands
 
