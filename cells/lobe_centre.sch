@@ -28,7 +28,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l9 lab=vbias}
 C {lab_pin.sym} 20 270 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=foot}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
-T {12/0.25 fingers, 20 for weight 1, so the weights are finger counts of one unit; the reference leg uses the same finger} 40 290 0 0 0.2 0.2 {}
+T {12/0.25 fingers, 20 for weight 1, so the weights are finger counts of one unit; the reference leg uses the same length} 40 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MS W=80 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 450 0 0 {name=l13 lab=pn}
 C {lab_pin.sym} 20 420 0 1 {name=l14 lab=foot}

@@ -19,7 +19,7 @@ C {lab_pin.sym} -20 150 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 20 120 0 1 {name=l6 lab=sw0,sw[1:87]}
 C {lab_pin.sym} 20 180 0 1 {name=l7 lab=sw[1:87],vss}
 C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vss}
-T {tail-switch replica, 88 fingers of 7.5 um in series at 10 uA, so the reference source sits within 1.5 mV of the foot of a weight-1 lobe (1.1 mA in each 10 um switch finger). Fingers under 7 um fall in another model bin and miss the foot by up to 10 % at ff_hot} 40 140 0 0 0.2 0.2 {}
+T {tail-switch replica, 88 fingers of 7.5 um in series at 10 uA, so the reference source sits within 1.5 mV of the foot of a weight-1 lobe (0.9 mA in each 8 um switch finger, the current density of the 10 um fingers it was sized for). Fingers under 7 um fall in another model bin and miss the foot by up to 10 % at ff_hot} 40 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 400 0 0 0 {name=RF W=1 L=20 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=iref}
 C {lab_pin.sym} 400 30 0 1 {name=l10 lab=vbias}

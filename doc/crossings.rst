@@ -161,8 +161,8 @@ delay control found there by the trim search (``python3 tools/vctrl_search.py
 for a peak of 3994 MHz) and given by
 ``signoff sim crossings/crossings.toml pulse --corner ff_hot_passives_high
 --samples 16 --at vctrl=0.7948``. The table gives its figures next to those of
-the run before the crossover, which had 9.2 to 9.5 % over the same 16
-samples.
+the run of the same 16 samples on the core before the crossover (Design
+review, section 6), which gave 9.2 to 9.5 %.
 
 .. list-table::
    :header-rows: 1

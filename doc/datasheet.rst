@@ -27,8 +27,8 @@ mask allows -75.3 dBm/MHz from 0.96 to 1.61 GHz, 34 dB under its level in the
 band, and that segment meets the lower skirt of the pulse spectrum. With the
 weights 0.5, 0.85, 1 the mask held only up to 7.4 to 7.7 Mpulse/s of random
 BPSK. The weights 0.2, 0.6, 1 narrow the envelope's spectrum away from that
-segment, so the mask holds beyond the 15.6 MHz mean rate of the HRP UWB
-mandatory mode (section 4). Every lobe cell is the weight-1 cell scaled by
+segment, so the mask holds beyond 15.6 Mpulse/s, the mean rate of the HRP
+UWB mandatory mode (section 4). Every lobe cell is the weight-1 cell scaled by
 whole fingers of its pair, mirror and tail switch, so the capacitance of
 each tail node, which shapes the edges of its lobe, scales with the weight
 as well.
@@ -228,10 +228,11 @@ made each figure.
 .. include:: datasheet_figures.rst
 
 Random BPSK from the pulse is judged against the FCC indoor UWB mask (US Code
-of Federal Regulations, title 47, part 15, section 15.517) by fcc_rate_mhz,
-the highest mean pulse rate whose one-sided density stays under the mask in
-every 1 MHz from 0 to 20 GHz, each spectral line in the GPS bands (1164 to
-1240 MHz and 1559 to 1610 MHz) also held to -85.3 dBm on its own. It is
+of Federal Regulations, title 47, part 15, section 15.517) by fcc_rate_mhz.
+This is the highest mean pulse rate whose one-sided density stays under the
+mask in every 1 MHz from 0 to 20 GHz. Every spectral line in the GPS bands
+(1164 to 1240 MHz and 1559 to 1610 MHz) is also held to -85.3 dBm on its own.
+Below 0.96 GHz the mask is taken as -41.3 dBm/MHz. The figure is
 computed with Bennett's formula from the +1 and -1 pulses over 3 ns from
 their own clk edges, and the power into the 100 ohm load is taken as the
 EIRP of a 0 dBi antenna. The rows fcc_mask and fcc_mask_mismatch ask at least
@@ -417,7 +418,8 @@ and recorded attempts.
        the next.
    * - output_cap
      - 614 to 658 fF on each output node, pad included, against 600 fF. The
-       six pair drains and the 0.2 pF pad hold 556 fF of it.
+       six pair drains and the 0.2 pF pad held 556 fF of the 675 fF that
+       the nodes carried before the pair fingers were narrowed.
 
 At the crossing corners outside the locked set, in the runs given in
 Crossings, sections 2 and 3, the tap fall reaches 35.6 ps and the dp and dn

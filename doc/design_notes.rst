@@ -125,13 +125,13 @@ open.
 11. Ring test run time
 ======================
 
-The first ring test with 1128 lobe devices did not finish in 20 minutes.
-With fingered lobe devices, a shorter arming delay and eight 6 ns tck periods
-after the window, it takes 29 to 38 minutes of analysis a corner (1752 s at
-ss_cold, 2269 s at tt), against the plan's 8 minutes. At ff_hot it did not finish within
-the 40-minute time-out, which is now 60 minutes. The ring test is listed first
-in the configuration, but the tool starts it after the pulse bench, so CI
-takes more than an hour.
+The first ring test with 1128 lobe devices did not finish in 20 minutes. With
+fingered lobe devices, a shorter arming delay and eight 6 ns tck periods after
+the window, it takes 29 to 38 minutes of analysis a corner (1752 s at ss_cold,
+2269 s at tt), against the plan's 8 minutes. At ff_hot it did not finish
+within the 40-minute time-out, which is now 60 minutes. The ring test is
+listed first in the configuration, but the tool starts it after the pulse
+bench, so CI takes more than an hour.
 
 12. Matched stage 0 too slow
 ============================
@@ -439,7 +439,7 @@ minutes of CPU, with ringtest runs of 420 to 448 s and the flow at 97 s,
 which gives 80 minutes for a machine with 2 cores. The two runs hold the same
 benches, and the cause of the difference in CPU time was not found.
 
-The last run of .ci/run, on a clean clone of commit abb3057, took 1209 s on
+The run of .ci/run on a clean clone of commit abb3057 took 1209 s on
 8 cores and 145.1 minutes of CPU (80 minutes for a machine with 2 cores),
 with every figure equal to those of the run of 41f826f. The table gives the
 ngspice analysis time of each bench in that run, and the CPU time that the
@@ -625,7 +625,8 @@ The model of the chip at tt, with its lobe currents scaled to each candidate
 taper, ranked the candidates first. It gave 97 to 167 Mpulse/s for 0.2, 0.6, 1
 over its nominal chip and five mismatch samples, against 6.6 to 10.9 for the
 first weights. The transistor pulse bench then judged each taper, one
-nominal run a corner with the vctrl of the last trim. The table gives the
+nominal run a corner with the vctrl of the last trim, in design-time runs of
+signoff sim on a copy of the tree for each attempt. The table gives the
 mirror fingers of the outer and inner lobes (20 for weight 1) and the rate
 that the pulse measurement read. Attempts 1 to 8 ran at 8 mA for weight 1
 with the 50 uA reference, and attempts 9 to 16 at 9 mA with the 10 uA
@@ -761,14 +762,16 @@ area of opposite sign in the +1 and -1 pulses. At tt and ff_hot the worst
 samples are bound by a line at 1164 MHz in the lower GPS band. There the
 +1 and -1 pulses share a common part that follows the dip of the output's
 common mode during the pulse, which the mismatch of the two load resistors
-turns into a differential one. Load resistors of twice the area, tried by
-hand on the worst ss_cold sample of an earlier run, cut that common part by
-a third and its sum from 1.55 to 1.13 %, but moved its rate only from 13.6
+turns into a differential one. Load resistors of twice the area, tried on
+the worst ss_cold sample of the sign-off run of the tree committed as
+6b40668 (its netlist rerun with the larger resistors), cut that common part
+by a third and its sum from 1.55 to 1.13 %, but moved its rate only from 13.6
 to 13.7 Mpulse/s, since that sample is bound by the continuous part, so the
 resistors were left at their size.
 
-Attempt 8 looked best at ss_cold alone, but attempt 9 showed that the same
-taper fills the skirt at tt and ff_hot, so the corners are judged together
+Attempt 8 was taken over attempt 7 at ss_cold alone, since it kept 1.7
+points more of the energy in band, but attempt 9 showed that the same taper
+fills the skirt at tt and ff_hot, so the corners are judged together
 from there on. Ten mismatch samples of attempt 8 at ss_cold gave 23.6 to
 106.7 Mpulse/s against 69.5 on the nominal chip, so mismatch of the lobe
 areas sets the worst chip. A tap that moves in time widens one lobe and
@@ -781,8 +784,8 @@ capacitance, set by the pair, mirror and switch, shapes the start and the end
 of the lobe current. With the pair and switch widths rounded, that shaping
 did not scale with the lobe current, so the lobes' areas and edges parted
 from the weights. Scaling every device of a lobe cell by whole fingers of one
-weight-1 cell makes them scale together, which raised the rate by 11 to 16 %.
-The redrawn core then raised it by 50 to 80 % (attempt 15 against 11), for a
+weight-1 cell makes them scale together, which raised the rate by 10 to 15 %.
+The redrawn core then raised it by 50 to 85 % (attempt 15 against 11), for a
 reason that was not isolated. Attempt 16 keeps the chosen taper with 8 um
 pair fingers, 80 um at weight 1, to lighten the output nodes (section 38).
 The model's ranking of the tapers held on the transistors, but its rates
@@ -792,17 +795,18 @@ cells, whose edges then follow the weights by construction.
 37. Data lines crossed in the drawn core
 ========================================
 
-The dp and dn buses ran the length of the lobe row beside outp and outn, so
-dp coupled 20.3 fF into outp and 4.7 fF into outn and dn the reverse
-(section 27). The buses are now redrawn. outp and outn run just above the
-pairs and dp and dn just below them, so the pair row stands between the two
-groups, and dp and dn swap tracks at the middle of the row, where the gap
+The dp and dn buses ran the length of the lobe row beside outp and outn, so dp
+coupled 21.5 fF into outp and 5.9 fF into outn and dn the reverse (section
+27). With the lobe cells of the taper, the extraction of the core before the
+redraw gave 20.3 and 4.7 fF. The buses are now redrawn. outp and outn run just
+above the pairs and dp and dn just below them, so the pair row stands between
+the two groups. dp and dn swap tracks at the middle of the row, where the gap
 between comb2 and comb3 was cut from 58 um to the 2 um that the crossover
-needs. The buses are 108 um long against 178 um before. The extracted core
-now couples 3.3, 3.2, 3.1 and 2.9 fF from dp to outp, dp to outn, dn to outp
-and dn to outn, and the difference between the two data lines is under
-0.01 fF. On the same cells the nominal sum of the pulse bench at tt fell from
-7.53 to 0.42 %.
+needs. The buses are 108 um long against 178 um before. The extracted core now
+couples 3.3, 3.2, 3.1 and 2.9 fF from dp to outp, dp to outn, dn to outp and
+dn to outn, and the difference between the two data lines is under 0.01 fF. On
+the same cells the nominal sum of the pulse bench at tt fell from 7.53 to 0.42
+%.
 
 38. Output nodes and swing
 ==========================
@@ -851,28 +855,32 @@ reference is now 10 uA, and the mirror ratio rose from 8 to 45 for each
 A stack of short fingers in series alone drifted by 3 to 7 % over the corners,
 and narrow fingers in parallel drifted the other way, so the reference is
 eight stages in series of two 1.53/0.25 um fingers each. That mix keeps a
-weight-1 lobe at 9.00, 9.02 and 9.02 mA at tt, ss_cold and ff_hot. Its
-6 um2 of gate gives a lobe-current sigma of 0.74 % over 30 samples of the
-lobe cell bench at tt, against 1.6 % for the four fingers before. The switch
+weight-1 lobe at 8.97, 8.97 and 9.00 mA at tt, ss_cold and ff_hot in the run
+of .ci/run on a clean clone of commit 0cfe1a9. In a design-time run of 30
+samples of the lobe cell bench at tt, its 6 um2 of gate gave a lobe-current
+sigma of 0.74 and 0.80 % for lobes 2 and 3, against 1.6 % for the four
+fingers before. The switch
 replica now holds 88 fingers of 7.5 um in series at 10 uA, so the reference's
 source sits within 1.5 mV of a weight-1 lobe's foot. Fingers under 7 um fall
 in another model bin and missed the foot by up to 10 % at ff_hot.
 
-With 144 pF of decoupling, vbias was still 0.7 to 0.9 mV low 100 ns after a
-pulse, against 0.6 to 0.8 mV with the 50 uA reference. After a pulse the
-lobes' feet stay low for microseconds and hold charge on the mirror gates,
-which the 10 uA diode returns with a time constant of about 4 us. The
-decoupling was doubled to about 290 pF (20 devices of 960/2 um), which brings
-the offset at the next pulse to 0.36 to 0.47 mV and keeps it there over a
-train of ten pulses. The kick during a pulse is 1.1 to 1.5 mV downward. The
-noise on vbias, an estimate from .noise at tt with one weight-1 lobe
-conducting, fell from 15.1 to 7.3 uV rms between 1 kHz and 10 GHz. From a
-cold start vbias takes about 63 us to settle within 0.5 mV at tt, against
-6.5 us before. The bias cell holds 125 devices against 49, and one energy bench
-run at tt took 74.8 s of CPU against 67.0 s with the earlier cell. With the taper of section 36
-as well, the energy bench gave 28.5 pJ a pulse at tt in the run of .ci/run
-on a clean clone of commit 0cfe1a9, against 30 pJ in the energy_margin row,
-and 21.7 and 44.7 pJ at ss_cold and ff_hot, where no row applies.
+The recovery figures below come from design-time runs of the lobe cell bench
+with pulses 100 ns apart. With 144 pF of decoupling, vbias was still 0.7 to
+0.9 mV low 100 ns after a pulse, against 0.6 to 0.8 mV with the 50 uA
+reference. After a pulse the lobes' feet stay low for microseconds and hold
+charge on the mirror gates, which the 10 uA diode returns with a time constant
+of about 4 us. The decoupling was doubled to about 290 pF (20 devices of 960/2
+um), which brings the offset at the next pulse to 0.36 to 0.47 mV and keeps it
+there over a train of ten pulses. The kick during a pulse is 1.15 to 1.58 mV
+downward in the CI run of 0cfe1a9. The noise on vbias, an estimate from .noise
+at tt with one weight-1 lobe conducting, fell from 15.1 to 7.3 uV rms between
+1 kHz and 10 GHz. From a cold start vbias takes about 63 us to settle within
+0.5 mV at tt, against 6.5 us before. The bias cell holds 125 devices against
+49, and one energy bench run at tt took 74.8 s of CPU against 67.0 s with the
+earlier cell. With the taper of section 36 as well, the energy bench gave 28.5
+pJ a pulse at tt in the run of .ci/run on a clean clone of commit 0cfe1a9,
+against 30 pJ in the energy_margin row, and 21.7 and 44.7 pJ at ss_cold and
+ff_hot, where no row applies.
 
 40. Equal loads on the pulse buffers
 ====================================
@@ -970,7 +978,7 @@ eight runs at once, and the CPU time that the model bench prints.
    * - energy (extracted core)
      - 3
      - 95
-     - 99
+     - 98
      - 284
    * - ring
      - 3
@@ -998,7 +1006,8 @@ eight runs at once, and the CPU time that the model bench prints.
      - 60
      - 175
 
-The pulse run rose from 52 s a run in the last recorded run to 62 s. Single
+The pulse run rose from 52 s a run in the CI run of abb3057 (section 30) to
+62 s. Single
 runs at tt on one tree while designing took 39 s with the first cells, 43 s
 with the taper and 54 s with the 10 uA bias as well, but runs of one tree
 differed by up to 10 % with the load of the machine, so no single change is

@@ -338,7 +338,8 @@ The run of .ci/run on a clean clone of commit 113c6b7 met every row of the
 specification with the core extracted. That run was read as a design review:
 its netlists, its pulse records at every corner and sample, the model's
 figures, the datasheet and the layout. The findings below go beyond the
-specification's rows and are held by the project's own rows.
+specification's rows and are held by the project's own rows, or stand in
+signoff/pending where the work that answers them is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +355,7 @@ specification's rows and are held by the project's own rows.
        7.4 to 7.7 Mpulse/s on the nominal circuit and 3.8 Mpulse/s in the
        worst sample, bound by -75.3 dBm/MHz below 1.61 GHz.
      - serious
-     - Lobe weights 0.15, 0.55, 1, chosen with the model and judged on the
+     - Lobe weights 0.2, 0.6, 1, chosen with the model and judged on the
        transistor records (design notes, section 36).
      - The pulse bench prints fcc_rate_mhz at every corner and sample. Rows
        fcc_mask and fcc_mask_mismatch (at least 15.6 Mpulse/s), fault
@@ -373,9 +374,12 @@ specification's rows and are held by the project's own rows.
      - Each output node carries 855 to 909 fF against its 0.6 pF budget,
        and vpp reads 0.552 V against the 0.6 V stretch row.
      - moderate
-     - Narrower pairs for the lighter lobes and a shorter drawing of the
-       output wiring (design notes, section 38).
-     - c_out_ff of the model bench at every corner, row vpp_stretch.
+     - Narrower pairs for the lighter lobes, a shorter drawing of the
+       output wiring and 9 mA at weight 1 (design notes, section 38). The
+       nodes still carry 614 to 658 fF, so row output_cap stands in
+       signoff/pending.
+     - Rows output_cap (c_out_ff of the model bench) and vpp_stretch at
+       every corner.
    * - DR35
      - 37.2 pJ a pulse at tt against 40 pJ, 9 pJ of it in the 50 uA
        reference.
@@ -405,7 +409,7 @@ specification's rows and are held by the project's own rows.
        about 102 minutes against the 100-minute budget.
      - moderate
      - CPU time of each bench held to the budget and recorded.
-     - CPU time of every bench in the design notes (section 30) and the
+     - CPU time of every bench in the design notes (section 41) and the
        time that .ci/run prints.
 
 7. Findings on the plan beyond the specification

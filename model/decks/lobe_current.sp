@@ -24,8 +24,8 @@
 .param start4=476p width4=119p rampr4=50p rampf4=35p
 .param start5=595p width5=119p rampr5=50p rampf5=35p
 
-* Drains held at the common-mode level of a weight-1 lobe, half of 8 mA through R_D
-.param vdrop=0.6
+* Drains held at the common-mode level of a weight-1 lobe, half of 9 mA through R_D
+.param vdrop=0.675
 
 * ------------------------------------------------------------------------------
 * Supply and reference

@@ -11,8 +11,8 @@ makes seven edges spaced by one stage delay (119 ps). Two-transistor A·B̄ and
 of six cross-connected differential pairs. The tail currents set the lobe
 weights (0.2, 0.6, 1, 1, 0.6, 0.2 of 9 mA), and the data bit chooses which
 side of every pair conducts, so the -1 pulse is the mirror of the +1 pulse.
-The taper keeps random BPSK at the standard's mean pulse rates under the FCC
-indoor mask.
+The taper keeps random BPSK at 15.6 Mpulse/s, the mean rate of the
+standard's mandatory mode, under the FCC indoor mask.
 In production test mode the line closes into a ring whose period the test
 logic counts against a tester clock.
 
@@ -65,12 +65,12 @@ corner. Open rows and their reasons are in signoff/pending.
 |---|---|---|---|---|
 | Lobes, alternating and inverting with data | 6 at every corner and in all 90 mismatch samples | exactly 6 | function_tt, function, met | extracted core |
 | Differential output vpp_diff | 0.639 V (ff_hot) | at least 0.4 V | vpp, met | extracted core |
-| Differential output, stretch | 0.639 V (ff_hot) | at least 0.6 V | vpp_stretch, met (printed only) | extracted core |
+| Differential output, stretch | 0.639 V (ff_hot) | at least 0.6 V | vpp_stretch, met | extracted core |
 | Spectral peak fpeak_ghz | 3.994 to 3.995 GHz | 3.7 to 4.3 GHz | fpeak, met | extracted core |
 | Bandwidth at -10 dB bw10_mhz | 2918 MHz (ff_hot) | at least 500 MHz | bw10, met | extracted core |
 | Energy within 3.1 to 4.9 GHz inband_pct | 79.6 % (ff_hot) | at least 70 % | inband, met | extracted core |
-| Sum of +1 and -1 pulses sum_pct, 30 mismatch samples a corner | 2.27 % (ff_hot, sample 24) | at most 10 %, and 3 % | bpsk_sum, sum_margin, met | extracted core |
-| Energy per pulse at 10 Mpulse/s pulse_pj | 28.5 pJ (tt) | at most 40 pJ, and 30 pJ | energy, energy_margin, met | extracted core |
+| Sum of +1 and -1 pulses sum_pct, 30 mismatch samples a corner | 2.27 % (ff_hot, sample 24) | at most 10 % (bpsk_sum) and 3 % (sum_margin) | bpsk_sum, sum_margin, met | extracted core |
+| Energy per pulse at 10 Mpulse/s pulse_pj | 28.5 pJ (tt) | at most 40 pJ (energy) and 30 pJ (energy_margin) | energy, energy_margin, met | extracted core |
 | Highest random-BPSK rate under the FCC indoor mask fcc_rate_mhz | 129.8 Mpulse/s nominal (tt), 16.0 Mpulse/s over 90 samples (ss_cold, sample 27) | at least 15.6 Mpulse/s | fcc_mask, fcc_mask_mismatch, met | extracted core |
 | Capacitance of each output node, pad included | 658 fF (ss_cold) | at most 600 fF | output_cap, open | model's run of the extracted core |
 | Ring count against pulse-mode delay delay_error_pct | 0.60 % (ff_hot) | at most 5 % | ring_delay, met | extracted core |
