@@ -237,7 +237,10 @@ computed with Bennett's formula from the +1 and -1 pulses over 3 ns from
 their own clk edges, and the power into the 100 ohm load is taken as the
 EIRP of a 0 dBi antenna. The rows fcc_mask and fcc_mask_mismatch ask at least
 15.6 Mpulse/s, the mean rate of the HRP UWB mandatory mode (IEEE 802.15.4,
-HRP UWB PHY). The density at 15.6 and 62.4 Mpulse/s is plotted in section 7.
+HRP UWB PHY). The nominal chip also holds 62.4 Mpulse/s, the standard's
+highest mean rate, at every corner, but with mismatch only 43 of the 90
+samples do in the run named above. The density at 15.6 and 62.4 Mpulse/s is
+plotted in section 7.
 
 5. Production test mode
 =======================

@@ -752,11 +752,12 @@ Attempt 17 adds the equal switch-gate loads of section 40 and the trim that
 followed them, and its figures are those of the run of .ci/run on a clean
 clone of commit 0cfe1a9. There the content from 0.96 to 1.61 GHz no longer
 binds on the nominal chip, since every corner is bound by the top of the
--51.3 dBm/MHz segment at 3099.5 MHz, so the standard's highest mean rate of
-62.4 Mpulse/s is held with about twice its rate in hand. Over the 30 mismatch
-samples of each corner the lowest rates are 22.4, 16.0 and 29.9 Mpulse/s at
-tt, ss_cold and ff_hot, so 15.6 Mpulse/s holds in every sample and 62.4 in
-most but not all. At ss_cold the worst sample is bound at 962.5 MHz by its
+-51.3 dBm/MHz segment at 3099.5 MHz, and the nominal chip holds the
+standard's highest mean rate of 62.4 Mpulse/s with about twice its rate in
+hand. Over the 30 mismatch
+samples of each corner the lowest rates are 22.4, 16.0 and 22.0 Mpulse/s at
+tt, ss_cold and ff_hot, so 15.6 Mpulse/s holds in every sample, while 62.4
+holds in only 43 of the 90 (16, 11 and 16 at the three corners). At ss_cold the worst sample is bound at 962.5 MHz by its
 continuous density, since its lobe areas part by tap timing and leave a net
 area of opposite sign in the +1 and -1 pulses. At tt and ff_hot the worst
 samples are bound by a line at 1164 MHz in the lower GPS band. There the
