@@ -750,7 +750,7 @@ redrawn core with dp and dn crossed (section 37).
 
 Attempt 17 adds the equal switch-gate loads of section 40 and the trim that
 followed them, and its figures are those of the run of .ci/run on a clean
-clone of commit 0cfe1a9. There the content from 0.96 to 1.61 GHz no longer
+clone of commit ace8bf7. There the content from 0.96 to 1.61 GHz no longer
 binds on the nominal chip, since every corner is bound by the top of the
 -51.3 dBm/MHz segment at 3099.5 MHz, and the nominal chip holds the
 standard's highest mean rate of 62.4 Mpulse/s with about twice its rate in
@@ -838,7 +838,7 @@ substrate, which is not estimated here.
 The output pole costs the pulse only 5 to 8 % of its swing, since the lobes
 are flat for about 80 ps, so the swing was raised by the current. Weight 1
 now carries 9 mA, and 2·I·Z rises by 12.5 %. In the run of .ci/run on a
-clean clone of commit 0cfe1a9 the output-pole run read 632, 658 and 614 fF at
+clean clone of commit ace8bf7 the output-pole run read 632, 658 and 614 fF at
 tt, ss_cold and ff_hot, still over the 600 fF budget, and vpp_diff was 0.659,
 0.686 and 0.639 V, so the stretch row is met at every corner. At ss_cold,
 with R_D 10 % high, the tail of a weight-1 lobe falls to 0.49 V against the
@@ -857,7 +857,7 @@ A stack of short fingers in series alone drifted by 3 to 7 % over the corners,
 and narrow fingers in parallel drifted the other way, so the reference is
 eight stages in series of two 1.53/0.25 um fingers each. That mix keeps a
 weight-1 lobe at 8.97, 8.97 and 9.00 mA at tt, ss_cold and ff_hot in the run
-of .ci/run on a clean clone of commit 0cfe1a9. In a design-time run of 30
+of .ci/run on a clean clone of commit ace8bf7. In a design-time run of 30
 samples of the lobe cell bench at tt, its 6 um2 of gate gave a lobe-current
 sigma of 0.74 and 0.80 % for lobes 2 and 3, against 1.6 % for the four
 fingers before. The switch
@@ -873,13 +873,13 @@ charge on the mirror gates, which the 10 uA diode returns with a time constant
 of about 4 us. The decoupling was doubled to about 290 pF (20 devices of 960/2
 um), which brings the offset at the next pulse to 0.36 to 0.47 mV and keeps it
 there over a train of ten pulses. The kick during a pulse is 1.15 to 1.58 mV
-downward in the CI run of 0cfe1a9. The noise on vbias, an estimate from .noise
+downward in the CI run of ace8bf7. The noise on vbias, an estimate from .noise
 at tt with one weight-1 lobe conducting, fell from 15.1 to 7.3 uV rms between
 1 kHz and 10 GHz. From a cold start vbias takes about 63 us to settle within
 0.5 mV at tt, against 6.5 us before. The bias cell holds 125 devices against
 49, and one energy bench run at tt took 74.8 s of CPU against 67.0 s with the
 earlier cell. With the taper of section 36 as well, the energy bench gave 28.5
-pJ a pulse at tt in the run of .ci/run on a clean clone of commit 0cfe1a9,
+pJ a pulse at tt in the run of .ci/run on a clean clone of commit ace8bf7,
 against 30 pJ in the energy_margin row, and 21.7 and 44.7 pJ at ss_cold and
 ff_hot, where no row applies.
 
@@ -894,7 +894,7 @@ mismatch run at ss_cold missed pulse_gap_1 (10.15 ps) and pulse_gap_3
 The outer and inner lobe cells now carry a gate-only dummy nfet_01v8 (64 and
 32 um, source and drain on vss) on their pulse line, so every buffer drives
 80 um. In the run of .ci/run on a
-clean clone of commit 0cfe1a9 the nominal widths at ss_cold lie between
+clean clone of commit ace8bf7 the nominal widths at ss_cold lie between
 117.8 and 119.7 ps, and every gap row with mismatch is met (-4.9 to 7.6 ps).
 The width rows with mismatch keep their spread, since the line's mismatch
 sets it, and pulse_width_4 with mismatch, met at 128.4 ps in the last landed
@@ -906,7 +906,7 @@ run, now has one of 30 samples below 109.5 ps (108.8 ps).
 The model gives fcc_rate_mhz from its own +1 and -1 pulses with the pulse
 measurement's code. The table compares it with the pulse bench's nominal
 record at each corner, both from the run of .ci/run on a clean clone of
-commit 0cfe1a9.
+commit ace8bf7.
 
 .. list-table::
    :header-rows: 1
@@ -920,33 +920,38 @@ commit 0cfe1a9.
    * - tt
      - 129.8
      - 3099.5
-     - 117.5
-     - 3054.5
-     - 117.5
+     - 117.3
+     - 3099.5
+     - 117.3
    * - ss_cold
      - 135.2
      - 3099.5
-     - 126.4
-     - 3034.5
-     - 48.7
+     - 127.4
+     - 3058.5
+     - 48.5
    * - ff_hot
      - 137.7
      - 3099.5
-     - 114.0
-     - 3078.5
-     - 114.0
+     - 114.2
+     - 3084.5
+     - 114.2
 
-Both are bound in the 1.99 to 3.1 GHz segment and agree within 13 %. The
-model's trapezoidal lobes hold a little more energy below 3.1 GHz than the
-transistor lobes. Its five mismatch samples vary the combiner and the lobe
-cells only, while the pulse bench's 30 samples also vary the line and the
-loads, so the model's worst sample does not stand in for the mismatch rows.
+Both are bound in the 1.99 to 3.1 GHz segment, and the model reads 6 to 17 %
+below the pulse bench. The model's trapezoidal lobes hold a little more energy
+below 3.1 GHz than the transistor lobes. Its five mismatch samples vary the
+combiner and the lobe cells only, while the pulse bench's 30 samples also vary
+the line and the loads, so the model's worst sample does not stand in for the
+mismatch rows.
 
-The same run took 1463 s on 8 cores, and its child processes used 171.6
-minutes of CPU. Half of that plus the longest run (a ringtest run of 558 s)
-gives 95 minutes for a machine with 2 cores, within the 100-minute budget.
-The table gives the ngspice analysis time of each bench in that run, with
-eight runs at once, and the CPU time that the model bench prints.
+The same run took 1580 s on 8 cores, and its child processes used 185.3
+minutes of CPU. Half of that plus the longest run (a ringtest run of 569 s)
+gives 102 minutes for a machine with 2 cores, 2 % over the 100-minute
+budget. The run of .ci/run on a clean clone of commit 0cfe1a9, with the same
+benches and figures but for the model's, took 1463 s and 171.6 minutes of
+CPU, which gives 95 minutes. The budget is therefore met in one run and
+missed in the other, and the item stands in signoff/pending. The table gives
+the ngspice analysis time of each bench in the run of ace8bf7, with eight
+runs at once, and the CPU time that the model bench prints.
 
 .. list-table::
    :header-rows: 1
@@ -958,57 +963,57 @@ eight runs at once, and the CPU time that the model bench prints.
      - Sum (s)
    * - pulse (extracted core)
      - 93
-     - 62
-     - 81
-     - 5773
+     - 68
+     - 96
+     - 6306
    * - ringtest (extracted core)
      - 3
-     - 522
-     - 558
-     - 1566
+     - 534
+     - 569
+     - 1603
    * - exit (extracted core)
      - 3
-     - 187
-     - 196
-     - 562
+     - 220
+     - 233
+     - 659
    * - combiner (extracted core)
      - 33
-     - 13
-     - 17
-     - 418
+     - 14
+     - 19
+     - 453
    * - energy (extracted core)
      - 3
-     - 95
-     - 98
-     - 284
+     - 116
+     - 125
+     - 348
    * - ring
      - 3
-     - 60
-     - 71
-     - 180
+     - 63
+     - 72
+     - 190
    * - delay_cell
      - 3
-     - 43
-     - 47
-     - 128
+     - 37
+     - 41
+     - 110
    * - lobe_cell
      - 3
-     - 9
-     - 9
-     - 27
+     - 8
+     - 8
+     - 23
    * - model, block runs (command, its own CPU)
      - 3
-     - 134
-     - 157
-     - 403
+     - 137
+     - 151
+     - 410
    * - model, its pulse run
      - 3
-     - 58
-     - 60
-     - 175
+     - 65
+     - 68
+     - 195
 
 The pulse run rose from 52 s a run in the CI run of abb3057 (section 30) to
-62 s. Single
+62 to 68 s, and it holds 57 % of the analysis time. Single
 runs at tt on one tree while designing took 39 s with the first cells, 43 s
 with the taper and 54 s with the 10 uA bias as well, but runs of one tree
 differed by up to 10 % with the load of the machine, so no single change is

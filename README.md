@@ -55,7 +55,7 @@ The table gives every figure at its worst corner over tt (1.80 V, 27 °C),
 ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 85 °C), each with the delay
 control that `make vctrl` found there. The figures were printed by
 `signoff run signoff/pulsegen.toml` in the run of .ci/run on a clean clone of
-commit 0cfe1a9 on 2026-12-22. Pulse, energy, ring and exit figures are from
+commit ace8bf7 on 2026-12-23. Pulse, energy, ring and exit figures are from
 the whole circuit with the core extracted from its drawn layout (combiners,
 lobe cells and load resistors) and the delay line, bias and data driver as
 schematics with estimated wire loads. The datasheet gives every row at every
@@ -74,8 +74,8 @@ corner. Open rows and their reasons are in signoff/pending.
 | Highest random-BPSK rate under the FCC indoor mask fcc_rate_mhz | 129.8 Mpulse/s nominal (tt), 16.0 Mpulse/s over 90 samples (ss_cold, sample 27) | at least 15.6 Mpulse/s | fcc_mask, fcc_mask_mismatch, met | extracted core |
 | Capacitance of each output node, pad included | 658 fF (ss_cold) | at most 600 fF | output_cap, open | model's run of the extracted core |
 | Ring count against pulse-mode delay delay_error_pct | 0.60 % (ff_hot) | at most 5 % | ring_delay, met | extracted core |
-| Spectral peak of the model against the transistors | 0.30 % (ss_cold) | at most 3 % | model_fpeak, met | model |
-| Highest random-BPSK rate under -41.3 dBm/MHz | 358 MHz (ss_cold) | reported | printed by the model bench | model |
+| Spectral peak of the model against the transistors | 0.43 % (ss_cold) | at most 3 % | model_fpeak, met | model |
+| Highest random-BPSK rate under -41.3 dBm/MHz | 400 MHz (tt) | reported | printed by the model bench | model |
 | Logic bench failures, unknown outputs after reset | 0 of 645 checks, 0 in 104 steps | 0 | logic_bench, logic_reset, met | Icarus |
 | Stock flow at ring_clk 1.5 ns with a 5 % derate | setup 0.072 ns (slow), hold 0.173 ns (fast), 0 route violations | at least 0 ns, no violation | flow_*, met | OpenROAD |
 | Lobes after leaving test mode before the next rising clk edge | 0 with clk high and with clk low | none | test_mode_exit_clk_high, _low, met | extracted core |
