@@ -131,6 +131,28 @@ class Spectrum:
         index = np.floor(np.round(frequency) / SEGMENT).astype(int)
         return rate * self.continuous + np.bincount(index, power, minlength=self.count)
 
+    def highest_rate(self):
+        """Highest mean rate under the mask and what binds it, by bisection on
+        log(rate) between rates known to pass and to fail."""
+        low, high = LOWEST_RATE, HIGHEST_RATE
+
+        worst = self.excess(low)
+        if worst.decibels > 0:
+            raise MaskError(f"over the mask even at {low / 1e6:g} MHz, "
+                            f"by {worst.decibels:.2f} dB at {worst.frequency / 1e6:.1f} MHz")
+        binding = self.excess(high)
+        if binding.decibels <= 0:
+            raise MaskError(f"under the mask even at {high / 1e6:g} MHz")
+
+        for _ in range(STEPS):
+            middle = math.sqrt(low * high)
+            found = self.excess(middle)
+            if found.decibels <= 0:
+                low = middle
+            else:
+                high, binding = middle, found
+        return Limit(low, binding.frequency, binding.gps)
+
     def excess(self, rate):
         """Worst item over its level, the segments and the GPS lines."""
         frequency, power = self.lines(rate)
@@ -161,24 +183,5 @@ def checked(v, name):
 # ------------------------------------------------------------------------------
 
 def highest_rate(positive, negative, step, top=TOP):
-    """Highest mean rate under the mask and what binds it, by bisection on
-    log(rate) between rates known to pass and to fail."""
-    spectrum = Spectrum(positive, negative, step, top)
-    low, high = LOWEST_RATE, HIGHEST_RATE
-
-    worst = spectrum.excess(low)
-    if worst.decibels > 0:
-        raise MaskError(f"over the mask even at {low / 1e6:g} MHz, "
-                        f"by {worst.decibels:.2f} dB at {worst.frequency / 1e6:.1f} MHz")
-    binding = spectrum.excess(high)
-    if binding.decibels <= 0:
-        raise MaskError(f"under the mask even at {high / 1e6:g} MHz")
-
-    for _ in range(STEPS):
-        middle = math.sqrt(low * high)
-        found = spectrum.excess(middle)
-        if found.decibels <= 0:
-            low = middle
-        else:
-            high, binding = middle, found
-    return Limit(low, binding.frequency, binding.gps)
+    """Highest mean rate under the mask of the +1 and -1 pulses."""
+    return Spectrum(positive, negative, step, top).highest_rate()

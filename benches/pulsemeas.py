@@ -261,17 +261,21 @@ def skew(positive, negative):
 # Figures
 # ------------------------------------------------------------------------------
 
-def measure(record):
-    """Return (figures, notes, problems): figures in print order, notes on
-    figures that were computed, problems for figures that could not be."""
+def judged_pulses(record):
+    """The +1 and -1 pulses, v(outp) - v(outn) in the windows of the third
+    and fourth rising clk edges, which have the same history."""
     edges = rising_edges(record.time, record.clk)
     if edges.size < 4:
         raise MeasureError(f"{edges.size} rising clk edges, at least 4 needed")
-    t3, t4 = edges[2], edges[3]
-
     diff = record.outp - record.outn
-    positive = window(record.time, diff, t3)
-    negative = window(record.time, diff, t4)
+    return window(record.time, diff, edges[2]), window(record.time, diff, edges[3])
+
+
+def measure(record):
+    """Return (figures, notes, problems): figures in print order, notes on
+    figures that were computed, problems for figures that could not be."""
+    positive, negative = judged_pulses(record)
+    span = round(SPAN / STEP)
 
     figures, notes, problems = {}, [], []
 
@@ -284,7 +288,6 @@ def measure(record):
         figures.update((name, float(value)) for name, value in zip(names, values))
 
     def mask():
-        span = round(SPAN / STEP)
         try:
             limit = fccmask.highest_rate(positive[:span], negative[:span], STEP)
         except fccmask.MaskError as error:
@@ -292,7 +295,7 @@ def measure(record):
         return limit.rate / 1e6, limit.bound / 1e6, int(limit.gps)
 
     def spectrum():
-        fpeak, bw10, inband = spectral_figures(positive[:round(SPAN / STEP)])
+        fpeak, bw10, inband = spectral_figures(positive[:span])
         return fpeak / 1e9, bw10 / 1e6, inband
 
     # lobes

@@ -24,13 +24,8 @@ FLOOR_DBM = -140
 
 
 def pulses(record_path):
-    record = pulsemeas.read_record(record_path)
-    edges = pulsemeas.rising_edges(record.time, record.clk)
-    if edges.size < 4:
-        raise pulsemeas.MeasureError(f"{record_path}: fewer than four rising clk edges")
-    difference = record.outp - record.outn
     span = round(pulsemeas.SPAN / pulsemeas.STEP)
-    return [pulsemeas.window(record.time, difference, edge)[:span] for edge in edges[2:4]]
+    return [pulse[:span] for pulse in pulsemeas.judged_pulses(pulsemeas.read_record(record_path))]
 
 
 def mask_steps():
@@ -42,7 +37,7 @@ def mask_steps():
 def draw(axis, corner, record_path):
     positive, negative = pulses(record_path)
     spectrum = fccmask.Spectrum(positive, negative, pulsemeas.STEP)
-    limit = fccmask.highest_rate(positive, negative, pulsemeas.STEP)
+    limit = spectrum.highest_rate()
     shown = spectrum.lower < SHOWN
     centre = (spectrum.lower[shown] + fccmask.SEGMENT / 2) / 1e9
 

@@ -18,13 +18,8 @@ SHOWN_GHZ = 10
 
 
 def plus_pulse(record_path):
-    record = pulsemeas.read_record(record_path)
-    edges = pulsemeas.rising_edges(record.time, record.clk)
-    if edges.size < 4:
-        raise pulsemeas.MeasureError(f"{record_path}: fewer than four rising clk edges")
-    difference = record.outp - record.outn
-    span = round(pulsemeas.SPAN / pulsemeas.STEP)
-    return pulsemeas.window(record.time, difference, edges[2])[:span]
+    positive, _ = pulsemeas.judged_pulses(pulsemeas.read_record(record_path))
+    return positive[:round(pulsemeas.SPAN / pulsemeas.STEP)]
 
 
 def main(image_path, label, cases):
