@@ -1018,3 +1018,18 @@ runs at tt on one tree while designing took 39 s with the first cells, 43 s
 with the taper and 54 s with the 10 uA bias as well, but runs of one tree
 differed by up to 10 % with the load of the machine, so no single change is
 named as the cause.
+
+42. Taper fault not caught
+==========================
+
+The first fault_taper put back only the mirror fingers of the outer and
+inner lobes (10 and 17) and kept the scaled pairs and switches. In the
+sign-off run of the tree committed as 6b40668 that copy still gave 22.2 to
+29.9 Mpulse/s, over the 15.6 of fcc_mask, so the fault was not caught. The
+cells before the taper differ in every device, not in the mirror alone, so
+the fault now puts back all three lobe cells as they were before the taper.
+That copy gives 6.8 to 7.3 Mpulse/s at the three corners and is caught. The
+patch was later left behind by a corrected comment in lobe_centre.sch, and
+the run of .ci/run on a clean clone of commit 76551fb failed because it no
+longer applied. It was regenerated, and every planted patch is now applied
+to a copy of the tree before a commit that touches the files it patches.
