@@ -948,8 +948,10 @@ minutes of CPU. Half of that plus the longest run (a ringtest run of 569 s)
 gives 102 minutes for a machine with 2 cores, 2 % over the 100-minute
 budget. The run of .ci/run on a clean clone of commit 0cfe1a9, with the same
 benches and figures but for the model's, took 1463 s and 171.6 minutes of
-CPU, which gives 95 minutes. The budget is therefore met in one run and
-missed in the other, and the item stands in signoff/pending. The table gives
+CPU, which gives 95 minutes, and the run of commit 768591b, with the same
+figures, took 1638 s and 194.5 minutes, which gives 107 minutes. The budget
+is therefore met in one run and missed in two, and the item stands in
+signoff/pending. The table gives
 the ngspice analysis time of each bench in the run of ace8bf7, with eight
 runs at once, and the CPU time that the model bench prints.
 

@@ -410,7 +410,7 @@ signoff/pending where the work that answers them is not built yet.
      - moderate
      - CPU time of each bench held to the budget and recorded.
      - CPU time of every bench in the design notes (section 41) and the
-       time that .ci/run prints. The two last runs give 95 and 102 minutes,
+       time that .ci/run prints. The last three runs give 95, 102 and 107 minutes,
        so the item stands in signoff/pending.
 
 7. Findings on the plan beyond the specification
