@@ -88,21 +88,30 @@ pulse: all $(PYTHON_STAMP)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit signoff
-test: unit rtl-smoke signoff
+# Every part runs even after an earlier one fails, so one run gives every verdict.
+test:
+	@status=0; \
+	for part in unit rtl-smoke signoff; do \
+	    $(MAKE) --no-print-directory $$part || status=1; \
+	done; \
+	exit $$status
 
 unit: $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Each configuration leaves its log in build/; only PASS or OPEN lets make go on.
+# Each configuration leaves its log in build/, and every one runs; only PASS
+# or OPEN on all of them passes.
 signoff: all
 	@mkdir -p build
-	@for config in $(SIGNOFF_CONFIGS); do \
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
 	    signoff run $$config > build/signoff-$$name.log 2>&1; \
 	    tail -n 40 build/signoff-$$name.log; \
-	    tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	    tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Datasheet
