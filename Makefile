@@ -134,5 +134,7 @@ fcc-plot: $(PYTHON_STAMP)
 # ------------------------------------------------------------------------------
 
 .PHONY: curves
+# RUN names the tree in the plots' titles
 curves: all $(PYTHON_STAMP)
-	$(PYTHON) tools/curves.py --jobs 2
+	@test -n "$(RUN)" || { echo "name the run: make curves RUN='...'"; exit 1; }
+	$(PYTHON) tools/curves.py --jobs 2 --run "$(RUN)"
