@@ -56,8 +56,8 @@ cpadn outn 0 0.2p
 cring ring_tap 0 5f
 
 .save v(clk) v(test_en_in) v(sel) v(hold) v(outp) v(outn)
-* the pulse bench's step settings
-.options trtol=0.5
+* The lobe counts need no tighter trtol than the default, which in the ring
+* spans takes about a fifth fewer time points than the pulse bench's 0.5.
 .tran 1p 89.5n 0 20p
 
 .control
@@ -66,7 +66,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata exit.dat v(clk) v(test_en_in) v(sel) v(hold) v(outp) v(outn)
-rusage time
+rusage time accept
 .endc
 
 .end
