@@ -110,9 +110,13 @@ CPADN outn 0    0.2p
 .save v(vdd) v(outp) v(outn) v(vbias) v(dp) v(dn) v(x0.tail) v(x1.tail) v(x2.tail) v(x3.tail) v(x4.tail) v(x5.tail)
 + i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5)
 
+.options trtol=0.5
+
 .control
 set num_threads=1
-tran 1p 6.2n
+* No figure reads the second train, so the run stops where it starts. The
+* falling data edge reaches dp and dn only 0.56 ns after its source at ss_cold.
+tran 1p 5n 0 5p
 
 * ------------------------------------------------------------------------------
 * Lobe windows
@@ -181,7 +185,7 @@ echo "kick_up_mv = $&kick_up_mv"
 echo "kick_down_mv = $&kick_down_mv"
 echo "skew_rise_ps = $&skew_rise_ps"
 echo "skew_fall_ps = $&skew_fall_ps"
-rusage time
+rusage time accept
 .endc
 
 .end
