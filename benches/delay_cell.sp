@@ -62,6 +62,9 @@ cpadnf outnf 0 0.2p
 rantf  outpf outnf 100
 
 .save v(xline.e1) v(xline.e6) v(xlinef.e1) v(xlinef.e6) v(t3) v(vdd)
+* At the default trtol the tap edges read up to 0.6 ps long against a 1 ps
+* run. trtol 0.5 holds them within 0.3 ps.
+.options trtol=0.5
 .tran 1p 4.2n 0 5p
 
 .control
@@ -99,7 +102,7 @@ echo "tap_fall_ps = $&tap_fall_ps"
 meas tran fall5_full trig v(xlinef.e1) val=$&half fall=1 targ v(xlinef.e6) val=$&half fall=1
 let tau_unstarved_ps = fall5_full/5*1e12
 echo "tau_unstarved_ps = $&tau_unstarved_ps"
-rusage time
+rusage time accept
 .endc
 
 .end
