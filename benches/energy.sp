@@ -45,9 +45,11 @@ cring ring_tap 0 5f
 
 * The input buffers are the bench's, so they get their own supply.
 .save i(vdd) v(vdd) v(clk) v(outp) v(outn)
-* Against a 5 ps run at tt the 50 ps ceiling moved pulse_pj by 0.2 %, the
-* last pulse's vpp_diff by 0.04 % and its fpeak by 4 MHz, at a sixth of the time.
-.tran 1p 501n 0 50p
+* Between pulses the supply current is flat, so the ceiling is 500 ps. trtol
+* 0.5 sets the step around each pulse and holds fpeak within 1 MHz of a 5 ps
+* run, which the default trtol misses by 2 MHz.
+.options trtol=0.5
+.tran 1p 501n 0 500p
 
 .control
 set num_threads=1
@@ -75,7 +77,7 @@ let idle_phase_ua = abs(idle_high_ua - idle_low_ua)
 echo "idle_high_ua = $&idle_high_ua"
 echo "idle_low_ua = $&idle_low_ua"
 echo "idle_phase_ua = $&idle_phase_ua"
-rusage time
+rusage time accept
 .endc
 
 .end
