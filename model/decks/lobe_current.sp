@@ -99,12 +99,14 @@ VOUTN outn 0 {vdd-vdrop}
 
 .control
 set num_threads=1
-tran 1p $&stop
+* The model reads the lobe edges from this record by linear interpolation,
+* so the ceiling is only 2 ps, which holds them within 0.5 ps of a 1 ps run.
+tran 1p $&stop 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata lobe_current.dat v(pn0) v(pn1) v(pn2) v(pn3) v(pn4) v(pn5)
 + i(vd0) i(vd1) i(vd2) i(vd3) i(vd4) i(vd5) i(ve0) i(ve1) i(ve2) i(ve3) i(ve4) i(ve5)
-rusage time
+rusage time accept
 .endc
 
 .end
