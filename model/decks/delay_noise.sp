@@ -42,7 +42,8 @@ xqtap quiet1 qtap1 vdd 0 tap_buffer
 
 .control
 set num_threads=1
-tran 1p 2.6n
+* The slopes are taken by deriv from the record, so the ceiling is only 2 ps.
+tran 1p 2.6n 0 2p
 let slope = deriv(v(xedge.mid))
 meas tran slope_rise find slope when v(xedge.mid)=$&half rise=1
 meas tran slope_fall find slope when v(xedge.mid)=$&half fall=1
@@ -62,7 +63,7 @@ alter vin dc = $&trip
 noise v(xcell.mid) vin dec 20 1e6 1e11
 let noise_v = onoise_total
 echo "noise_v = $&noise_v"
-rusage time
+rusage time accept
 .endc
 
 .end
