@@ -56,13 +56,29 @@ cpadn outn 0 0.2p
 cring ring_tap 0 5f
 
 .save v(clk) v(test_en_in) v(sel) v(hold) v(outp) v(outn)
-* The lobe counts need no tighter trtol than the default, which in the ring
-* spans takes about a fifth fewer time points than the pulse bench's 0.5.
-.tran 1p 89.5n 0 20p
+
+* ------------------------------------------------------------------------------
+* Step control
+* ------------------------------------------------------------------------------
+
+* ngspice holds trtol at 1 where XSPICE devices are present unless xtrtol
+* lifts that limit. The reference pulse and each exit with the pulse after it
+* run at trtol 1, and the spans between them at 7. The direct operating point
+* fails on this circuit, so noopiter starts with gmin stepping.
+.options xtrtol=7 trtol=1 noopiter
+.tran 1p 89.5n 0 500p
 
 .control
 set num_threads=1
+foreach start 3n 33n 42.5n 78n
+  stop when time = $start
+end
 run
+foreach tolerance 7 1 7 1
+  option trtol=$tolerance
+  resume
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata exit.dat v(clk) v(test_en_in) v(sel) v(hold) v(outp) v(outn)
