@@ -47,8 +47,9 @@ cring ring_tap 0 5f
 .save i(vdd) v(vdd) v(clk) v(outp) v(outn)
 * Between pulses the supply current is flat, so the ceiling is 500 ps. trtol
 * 0.5 sets the step around each pulse and holds fpeak within 1 MHz of a 5 ps
-* run, which the default trtol misses by 2 MHz.
-.options trtol=0.5
+* run, which the default trtol misses by 2 MHz. The direct operating point
+* fails on this circuit, so noopiter starts with gmin stepping.
+.options trtol=0.5 noopiter
 .tran 1p 501n 0 500p
 
 .control
