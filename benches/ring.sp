@@ -53,6 +53,9 @@ cpadn outn 0 0.2p
 rant  outp outn 100
 
 .save v(xline.e0) v(xline.e1) v(xline.e6) v(vdd) v(sel)
+* The direct operating point fails on the line, so noopiter starts with gmin
+* stepping.
+.options noopiter
 .tran 1p 28n 0 5p
 
 .control
