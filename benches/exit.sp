@@ -70,13 +70,21 @@ cring ring_tap 0 5f
 
 .control
 set num_threads=1
-foreach start 3n 33n 42.5n 78n
-  stop when time = $start
-end
+* Each span ends at the first step past its end, since a stop when time
+* equals a value can be missed.
+stop when time > 3n
 run
-foreach tolerance 7 1 7 1
-  option trtol=$tolerance
+compose span_end   values 33n 42.5n 78n 89.5n
+compose span_trtol values 7   1     7   1
+let span = 0
+while span < length(span_end)
+  delete all
+  let tolerance = span_trtol[span]
+  let next = span_end[span]
+  option trtol=$&tolerance
+  stop when time > $&next
   resume
+  let span = span + 1
 end
 
 set wr_singlescale

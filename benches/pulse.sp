@@ -64,14 +64,22 @@ set num_threads=1
 
 * The judged pulses at 41 and 61 ns run at trtol 0.15, and the pulse at 21 ns
 * and the data edges at 31 and 51 ns at 1, so that the +1 and -1 pulses carry
-* the same numerical history.
-foreach start 20.5n 23.5n 30.5n 33.5n 40.5n 43.5n 50.5n 53.5n 60.5n 63.5n
-  stop when time = $start
-end
+* the same numerical history. A stop when time equals a value can be missed
+* once a step lands just off it, so each span ends at the first step past its
+* end, which the clk and data sources' corners keep ahead of the next edge.
+stop when time > 20.5n
 run
-foreach tolerance 1 7 1 7 0.15 7 1 7 0.15 7
-  option trtol=$tolerance
+compose span_end   values 23.5n 30.5n 33.5n 40.5n 43.5n 50.5n 53.5n 60.5n 63.5n 81.5n
+compose span_trtol values 1     7     1     7     0.15  7     1     7     0.15  7
+let span = 0
+while span < length(span_end)
+  delete all
+  let tolerance = span_trtol[span]
+  let next = span_end[span]
+  option trtol=$&tolerance
+  stop when time > $&next
   resume
+  let span = span + 1
 end
 
 set wr_singlescale
