@@ -54,9 +54,11 @@ rant  outp outn 100
 
 .save v(xline.e0) v(xline.e1) v(xline.e6) v(vdd) v(sel)
 * The direct operating point fails on the line, so noopiter starts with gmin
-* stepping.
-.options noopiter
-.tran 1p 28n 0 5p
+* stepping. Ring mode steps as in the ringtest bench. trtol goes back to 7
+* from the limit of 1 that the XSPICE devices set, so the 7 ps ceiling sets
+* every step through the edges, and abstol and vntol are raised.
+.options noopiter xtrtol=7 klu abstol=1e-8 vntol=1e-3
+.tran 1p 28n 0 7p
 
 .control
 set num_threads=1
@@ -82,7 +84,7 @@ let ring_period_ps = (tstop-tstart)/3*1e12
 let ring_error_pct = 100*abs(ring_period_ps-13*tau_ps)/(13*tau_ps)
 echo "ring_period_ps = $&ring_period_ps"
 echo "ring_error_pct = $&ring_error_pct"
-rusage time
+rusage time accept
 .endc
 
 .end
