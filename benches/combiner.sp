@@ -52,6 +52,8 @@ rant  outp outn 100
 
 .save v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5)
 + v(xline.e1) v(xline.e6)
+* KLU is faster than the default sparse solver here.
+.options klu
 .tran 1p 4.2n 0 5p
 
 * ------------------------------------------------------------------------------

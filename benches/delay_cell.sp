@@ -64,8 +64,9 @@ rantf  outpf outnf 100
 .save v(xline.e1) v(xline.e6) v(xlinef.e1) v(xlinef.e6) v(t3) v(vdd)
 * At the default trtol the tap edges read up to 0.6 ps long against a 1 ps
 * run. trtol 0.5 holds them within 0.3 ps. The direct operating point fails
-* on the two lines, so noopiter starts with gmin stepping.
-.options trtol=0.5 noopiter
+* on the two lines, so noopiter starts with gmin stepping. KLU is faster than
+* the default sparse solver here.
+.options trtol=0.5 noopiter klu
 .tran 1p 4.2n 0 5p
 
 .control

@@ -48,8 +48,9 @@ cring ring_tap 0 5f
 * Between pulses the supply current is flat, so the ceiling is 500 ps. trtol
 * 0.5 sets the step around each pulse and holds fpeak within 1 MHz of a 5 ps
 * run, which the default trtol misses by 2 MHz. The direct operating point
-* fails on this circuit, so noopiter starts with gmin stepping.
-.options trtol=0.5 noopiter
+* fails on this circuit, so noopiter starts with gmin stepping. KLU is
+* faster than the default sparse solver here.
+.options trtol=0.5 noopiter klu
 .tran 1p 501n 0 500p
 
 .control

@@ -64,8 +64,9 @@ cring ring_tap 0 5f
 * ngspice holds trtol at 1 where XSPICE devices are present unless xtrtol
 * lifts that limit. The reference pulse and each exit with the pulse after it
 * run at trtol 1, and the spans between them at 7. The direct operating point
-* fails on this circuit, so noopiter starts with gmin stepping.
-.options xtrtol=7 trtol=1 noopiter
+* fails on this circuit, so noopiter starts with gmin stepping. KLU is
+* faster than the default sparse solver here.
+.options xtrtol=7 trtol=1 noopiter klu
 .tran 1p 89.5n 0 500p
 
 .control

@@ -110,7 +110,8 @@ CPADN outn 0    0.2p
 .save v(vdd) v(outp) v(outn) v(vbias) v(dp) v(dn) v(x0.tail) v(x1.tail) v(x2.tail) v(x3.tail) v(x4.tail) v(x5.tail)
 + i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5)
 
-.options trtol=0.5
+* KLU is faster than the default sparse solver here.
+.options trtol=0.5 klu
 
 .control
 set num_threads=1

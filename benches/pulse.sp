@@ -55,8 +55,9 @@ cring ring_tap 0 5f
 * tightened from the control block. The direct operating point fails on this
 * circuit and leaves dynamic gmin stepping to fail after it, so noopiter
 * starts with gmin stepping, which reaches the same point in a sixth of the
-* iterations.
-.options xtrtol=7 trtol=7 noopiter
+* iterations. KLU takes a fifth less time than the default sparse solver here
+* for the same figures.
+.options xtrtol=7 trtol=7 noopiter klu
 .tran 1p 81.5n 0 2n
 
 .control
