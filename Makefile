@@ -129,6 +129,13 @@ fcc-plot: $(PYTHON_STAMP)
 	@test -n "$(RUN)" || { echo "name the sign-off run: make fcc-plot RUN='...'"; exit 1; }
 	$(PYTHON) tools/plot_fcc.py doc/fcc_mask.png "pulse bench, extracted core, $(RUN)"
 
+# The logic, its smoke bench and the flow print no ngspice time, so they are
+# left out of the table by name.
+.PHONY: cost
+cost:
+	$(PYTHON) tools/run_cost.py build/signoff/pulsegen --skip logic --skip logic_smoke --skip flow
+	$(PYTHON) tools/run_cost.py build/signoff/core
+
 # ------------------------------------------------------------------------------
 # Datasheet curves
 # ------------------------------------------------------------------------------

@@ -103,7 +103,8 @@ The Makefile builds and checks everything from source. `make pulse` and
 | `make logic-bench` | Runs the self-checking logic bench and the reset test in Icarus |
 | `make flow` | Places and routes the test logic with the stock OpenROAD flow and prints its slack at the slow and fast corners |
 | `make vctrl` | Searches vctrl at each locked corner for a spectral peak at 3993.6 MHz and writes benches/vctrl.inc |
-| `make curves` | Runs the delay cell and ringtest benches over vctrl and plots doc/tau_vctrl.png and doc/ring_count.png |
+| `make curves RUN=...` | Runs the delay cell and ringtest benches over vctrl and plots doc/tau_vctrl.png and doc/ring_count.png, naming the run |
+| `make cost` | Prints the runs, time points and ngspice analysis time of every bench of the last `signoff run` of each configuration |
 | `make crossings` | Trims vctrl and runs each block's bench once at the crossing corners of crossings/crossings.toml |
 | `make layout-png` | Draws doc/core_layout.png from the built layout |
 | `make fcc-plot RUN=...` | Plots the density of random BPSK at 15.6 and 62.4 Mpulse/s against the FCC indoor mask to doc/fcc_mask.png from the last sign-off run's pulse records |
