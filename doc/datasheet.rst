@@ -27,8 +27,11 @@ mask allows -75.3 dBm/MHz from 0.96 to 1.61 GHz, 34 dB under its level in the
 band, and that segment meets the lower skirt of the pulse spectrum. With the
 weights 0.5, 0.85, 1 the mask held only up to 7.4 to 7.7 Mpulse/s of random
 BPSK. The weights 0.2, 0.6, 1 narrow the envelope's spectrum away from that
-segment, so the mask holds beyond 15.6 Mpulse/s, the mean rate of the HRP
-UWB mandatory mode (section 4). Every lobe cell is the weight-1 cell scaled by
+segment, so on the nominal chip the mask holds beyond 15.6 Mpulse/s, the mean
+rate of the HRP UWB mandatory mode, at every corner. With mismatch the worst
+of the 90 samples of the sign-off holds only 16.0 Mpulse/s (ss_cold), and
+some chips at the slow corner exceed the mask at 15.6 Mpulse/s without a
+filter (section 4). Every lobe cell is the weight-1 cell scaled by
 whole fingers of its pair, mirror and tail switch, so the capacitance of
 each tail node, which shapes the edges of its lobe, scales with the weight
 as well.
@@ -81,7 +84,12 @@ The analog block has the following pins.
        2 ns after the rising clk edge, and changed at the falling clk edge
    * - vctrl
      - input
-     - Delay control, one setting for each corner (section 3)
+     - Delay control, one setting for each corner (section 3), driven
+       through at most 1 kohm, as in the benches that give section 4.
+       Entering test mode draws charge from vctrl, so through a source of
+       much higher impedance the ring period stays long over the window and
+       the ring count fails ring_delay, although the pulse-mode delay is
+       unchanged
    * - iref
      - input
      - Bias reference, 10 µA drawn from vdd
@@ -185,6 +193,12 @@ table. The settings were found by ``make vctrl`` for a spectral peak of
 3993.6 MHz on the extracted core, and are held in benches/vctrl.inc. No other
 trim is applied.
 
+After power-up, vbias charges its decoupling of about 290 pF from the 10 µA
+reference. In a design-time run of the lobe cell bench at tt it took about
+63 µs to settle within 0.5 mV from a cold start (design notes, section 39).
+Pulses sent earlier are too small, so the first pulse is to be sent at least
+that long after vdd and iref are applied.
+
 .. list-table::
    :header-rows: 1
 
@@ -237,10 +251,13 @@ computed with Bennett's formula from the +1 and -1 pulses over 3 ns from
 their own clk edges, and the power into the 100 ohm load is taken as the
 EIRP of a 0 dBi antenna. The rows fcc_mask and fcc_mask_mismatch ask at least
 15.6 Mpulse/s, the mean rate of the HRP UWB mandatory mode (IEEE 802.15.4,
-HRP UWB PHY). The nominal chip also holds 62.4 Mpulse/s, the standard's
-highest mean rate, at every corner, but with mismatch only 43 of the 90
-samples do in the run named above. The density at 15.6 and 62.4 Mpulse/s is
-plotted in section 7.
+HRP UWB PHY). The nominal chip holds that rate at every corner, but with
+mismatch the worst of the 90 samples holds only 16.0 Mpulse/s (ss_cold,
+sample 27) in the run named above, so some chips at the slow corner exceed
+the mask at 15.6 Mpulse/s without a filter. The nominal chip also holds 62.4
+Mpulse/s, the standard's highest mean rate, at every corner, but with
+mismatch only 43 of the 90 samples do in the run named above. The density at
+15.6 and 62.4 Mpulse/s is plotted in section 7.
 
 5. Production test mode
 =======================

@@ -481,3 +481,27 @@ in the same way before any circuit was changed.
      - 9 mA at weight 1, with the tail's headroom at ss_cold rechecked.
      - Rows vpp_stretch and headroom_tail at every corner, row lobe_current
        (8.1 to 9.9 mA).
+
+8. Findings on the documents
+============================
+
+The findings below are on the README and the datasheet. DR46 to DR58, the
+findings on the plan of section 9 of Pulse generator architecture, are not
+listed in this document yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR59
+     - The FCC mask was claimed for every chip at 15.6 Mpulse/s; vctrl's
+       source and the power-up wait were missing.
+     - moderate
+     - Claim held to the nominal chip; vctrl through 1 kohm at most; 63 µs
+       wait.
+     - Datasheet, README.

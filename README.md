@@ -11,8 +11,11 @@ makes seven edges spaced by one stage delay (119 ps). Two-transistor A·B̄ and
 of six cross-connected differential pairs. The tail currents set the lobe
 weights (0.2, 0.6, 1, 1, 0.6, 0.2 of 9 mA), and the data bit chooses which
 side of every pair conducts, so the -1 pulse is the mirror of the +1 pulse.
-The taper keeps random BPSK at 15.6 Mpulse/s, the mean rate of the
-standard's mandatory mode, under the FCC indoor mask.
+With the taper, the nominal chip keeps random BPSK under the FCC indoor mask
+beyond 15.6 Mpulse/s, the mean rate of the standard's mandatory mode, at every
+corner. With mismatch, the worst of the 90 samples of the sign-off holds only
+16.0 Mpulse/s (ss_cold), and some chips at the slow corner exceed the mask at
+15.6 Mpulse/s without a filter.
 In production test mode the line closes into a ring whose period the test
 logic counts against a tester clock.
 
@@ -71,7 +74,7 @@ corner. Open rows and their reasons are in signoff/pending.
 | Energy within 3.1 to 4.9 GHz inband_pct | 79.6 % (ff_hot) | at least 70 % | inband, met | extracted core |
 | Sum of +1 and -1 pulses sum_pct, 30 mismatch samples a corner | 2.27 % (ff_hot, sample 24) | at most 10 % (bpsk_sum) and 3 % (sum_margin) | bpsk_sum, sum_margin, met | extracted core |
 | Energy per pulse at 10 Mpulse/s pulse_pj | 28.5 pJ (tt) | at most 40 pJ (energy) and 30 pJ (energy_margin) | energy, energy_margin, met | extracted core |
-| Highest random-BPSK rate under the FCC indoor mask fcc_rate_mhz | 129.8 Mpulse/s nominal (tt), 16.0 Mpulse/s over 90 samples (ss_cold, sample 27) | at least 15.6 Mpulse/s | fcc_mask, fcc_mask_mismatch, met | extracted core |
+| Highest random-BPSK rate under the FCC indoor mask fcc_rate_mhz | 129.8 Mpulse/s nominal (tt), 16.0 Mpulse/s over 90 samples (ss_cold, sample 27); some chips at the slow corner exceed the mask at 15.6 Mpulse/s without a filter | at least 15.6 Mpulse/s | fcc_mask, fcc_mask_mismatch, met | extracted core |
 | Capacitance of each output node, pad included | 658 fF (ss_cold) | at most 600 fF | output_cap, open | model's run of the extracted core |
 | Ring count against pulse-mode delay delay_error_pct | 0.60 % (ff_hot) | at most 5 % | ring_delay, met | extracted core |
 | Spectral peak of the model against the transistors | 0.43 % (ss_cold) | at most 3 % | model_fpeak, met | model |
