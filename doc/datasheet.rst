@@ -29,9 +29,9 @@ weights 0.5, 0.85, 1 the mask held only up to 7.4 to 7.7 Mpulse/s of random
 BPSK. The weights 0.2, 0.6, 1 narrow the envelope's spectrum away from that
 segment, so on the nominal chip the mask holds beyond 15.6 Mpulse/s, the mean
 rate of the HRP UWB mandatory mode, at every corner. With mismatch the worst
-of the 90 samples of the sign-off holds only 16.0 Mpulse/s (ss_cold), and
-some chips at the slow corner exceed the mask at 15.6 Mpulse/s without a
-filter (section 4). Every lobe cell is the weight-1 cell scaled by
+of the 90 samples in the sign-off run named in section 4 holds only 16.0
+Mpulse/s (ss_cold), and some chips at the slow corner exceed the mask at 15.6
+Mpulse/s without a filter. Every lobe cell is the weight-1 cell scaled by
 whole fingers of its pair, mirror and tail switch, so the capacitance of
 each tail node, which shapes the edges of its lobe, scales with the weight
 as well.

@@ -13,9 +13,9 @@ weights (0.2, 0.6, 1, 1, 0.6, 0.2 of 9 mA), and the data bit chooses which
 side of every pair conducts, so the -1 pulse is the mirror of the +1 pulse.
 With the taper, the nominal chip keeps random BPSK under the FCC indoor mask
 beyond 15.6 Mpulse/s, the mean rate of the standard's mandatory mode, at every
-corner. With mismatch, the worst of the 90 samples of the sign-off holds only
-16.0 Mpulse/s (ss_cold), and some chips at the slow corner exceed the mask at
-15.6 Mpulse/s without a filter.
+corner. With mismatch, the worst of the 90 samples in the sign-off run named
+in section 2 holds only 16.0 Mpulse/s (ss_cold), and some chips at the slow
+corner exceed the mask at 15.6 Mpulse/s without a filter.
 In production test mode the line closes into a ring whose period the test
 logic counts against a tester clock.
 
